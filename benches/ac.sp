@@ -1,0 +1,46 @@
+AC response of the channel
+.include cells/afe_channel.sp
+.include cells/afe_core.sp
+.include cells/bias_gen.sp
+
+* supplies, reference and mid code
+VDDA vdda 0 {vdd}
+VDDB vddb 0 {vdd}
+VREFSRC vref_src 0 0.5
+RREF vref_src vref 1k
+RTRIM0 0 trim0 1k
+RTRIM1 0 trim1 1k
+RTRIM2 0 trim2 1k
+RTRIM3 vddb trim3 1k
+
+* electrodes, differential drive
+VSRCP src_p 0 dc 0 ac 0.5
+VSRCN src_n 0 dc 0 ac 0.5 180
+REP src_p in_p 100k
+CEP src_p in_p 10n
+REN src_n in_n 100k
+CEN src_n in_n 10n
+
+XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 afe_channel
+CLOAD out 0 2p
+
+.include benches/channel_nodeset.sp
+
+.control
+op
+let tail_vsd_v = v(vdda) - v(xdut.xcore.xamp.tail)
+let inp_dc_v = v(xdut.xcore.inp)
+let inn_dc_v = v(xdut.xcore.inn)
+let out_dc_v = v(out)
+let vcm_dc_v = v(vcm)
+print tail_vsd_v inp_dc_v inn_dc_v out_dc_v vcm_dc_v
+
+* sweep from 1 uHz, since the cold corner sits near 0.1 mHz
+ac dec 20 1u 100meg
+let gain = vdb(out)
+meas ac gain_100hz_db find gain at=100
+let target = gain_100hz_db - 3
+meas ac f_lower_hz when gain=target rise=1
+meas ac f_upper_hz when gain=target fall=last
+.endc
+.end
