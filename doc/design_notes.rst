@@ -1,0 +1,121 @@
+Design notes
+============
+
+Each note records a design failure met while building the first cut, its
+cause and its fix. Figures are from the schematic, with the bench and corner
+named.
+
+Op-amp load too noisy
+---------------------
+
+The first load was one 31 um by 20 um nfet_01v8 per side in weak inversion.
+The op-amp alone then gave 3.72 uVrms from 1 Hz to 1 kHz (``opamp_ol``, tt),
+about 5.4 uVrms in the channel. The cause was the load's flicker noise at a
+gm/ID near its maximum. A longer, stacked load in moderate inversion brought
+the op-amp down to 2.4 uVrms. The load was later changed again for CMRR
+(below), and the op-amp now gives 2.8 uVrms (``opamp_ol``, tt).
+
+Nulling zero on the output pole
+-------------------------------
+
+Placing the nulling zero on the output pole, Rz = (1 + CL / Cc) / gm6, gave
+an open-loop margin of only 50.6 degrees at ff_hot, because the mirror
+doublet adds phase there. Rz now puts a left-half-plane zero at the GBW.
+A lower zero (0.8 x GBW) was tried and rejected: at ss_cold with the top
+trim code the crossing jumped to 8 MHz with 12 degrees of margin.
+
+CMRR set by the pair's drain voltages
+-------------------------------------
+
+The first channel gave 57.4 dB of CMRR at 50 Hz at tt with no mismatch
+(``trim``, tt), below the 60 dB limit, and 42.7 dB at ff_hot. The op-amp
+alone had 65.6 dB at tt and 57.2 dB at ff_hot. The tail follows the input
+common mode with a gain of 0.9975, and the two halves of the pair sat at
+different source-drain voltages (0.37 V on the diode side, 0.66 V on the
+output side), so their output conductances differed (13.1 nS against
+7.5 nS per finger at tt). The difference turned the tail's swing into an
+error current of (gds1 - gds2) / gm = 5.2e-4, which matched the measured
+input error of 5.22e-4. The noise gain of about 125 then raised it at the
+output. The load was changed to two 31 um by 20 um devices in series per
+side, whose diode voltage matches the second stage's VGS, and the channel
+now gives 76.2 dB worst of 20 samples at ff_hot (``trim``).
+
+The sizing script takes the pair's gate capacitance from the chart's Cgg, 4.2 pF
+per side. In the channel, the output moved 125 times the op-amp's input
+error (``trim``, tt, 1 V common-mode input), which implies an effective
+capacitance of about 15 pF on each input node. That figure is derived, not
+measured on the node, and the script still uses 4.2 pF. The noise rows are
+judged on the simulated channel, so the script's noise split is an estimate.
+
+Operating point at 0 C
+----------------------
+
+At 0 C the pseudo-resistors conduct about 0.1 fS, and Newton did not
+converge. ngspice then fell back to a transient operating point without
+an error, and one such run reported a conductance of 1.95 pS and a made-up
+noise term of 3.2 uV. The benches now seed the input nodes, the
+pseudo-resistor middle nodes, the servo's resistor node, VCM and the
+op-amp's inner nodes from ``benches/channel_nodeset.sp``, and run with a
+reltol of 3e-3 and 5000 iterations. ``benches/op_guard.py`` fails any run
+whose log shows the fallback, and the noise post script does the same
+check. A reltol of 1e-2 also converged, but it lets the TOhm nodes drift in
+a transient, so it is not used.
+
+Probe copies in the noise bench
+-------------------------------
+
+The noise bench first measured each pseudo-resistor's conductance on a copy
+of the element between two ideal sources. At ss_cold the copies alone stopped
+the operating point from converging, because their middle nodes are held
+only by femtoamp currents. The bench now measures the element in place. At
+1 mHz the current that Cin carries into the input node, divided by the
+voltage across the element, has a real part that is the element alone. At
+tt and ff_hot the two methods agree within 0.8% and 0.1%.
+
+DAC units on a model bin edge
+-----------------------------
+
+DAC units of L = 20 um sit exactly on a model bin edge, and the operating
+point at ss_cold failed there. The units are 16 um long.
+
+Servo output range
+------------------
+
+A single-stage servo amplifier with a pfet_01v8_lvt pair could not pull the
+pass gate up to about 1.0 V at ff_hot, because its output cannot rise above
+its source. The servo now has a second stage that sinks current from a PMOS
+diode in the bias core.
+
+gmin sensitivity
+----------------
+
+The high-pass corner was run with gmin of 1e-18 S and 1e-19 S (``ac``,
+schematic). At 70 C, where the limit binds, it moves by less than 0.04%
+at every corner (0.2809 Hz at ff_hot in both runs). The noise moves by less
+than 0.1%. At 0 C the corner lies near 1e-4 Hz, four decades under the
+limit, and it moves by 5% to 19%. There its value is set by the operating
+point's tolerance rather than by gmin: with gmin fixed, changing only the
+starting guess of the input nodes from 0.35 V to 0.34 V moved it by 36%.
+The 5% criterion of the review is therefore met at 70 C and not at 0 C.
+
+Slow recovery after a falling step
+----------------------------------
+
+After a 300 mV electrode step the output returns within 50 mV of rest
+(1 mV at the input) in the times below (``recovery``, schematic, run with
+``signoff sim`` on 2026-12-25 and capped at 3000 s).
+
+=================== ============ =============
+Corner              Rising step  Falling step
+=================== ============ =============
+tt, 27 C            1.75 s       710 s
+ff, 27 C, 1.98 V    3.58 s       579 s
+tt, 0 C             103 s        not back in 3000 s
+ss, 0 C, 1.62 V     not back     not back in 3000 s
+=================== ============ =============
+
+At ss and 0 C the output re-entered the band at 18 s after a rising step
+but had left it again by the end of the run. The pseudo-resistor conducts
+28 fA with its input 0.3 V above the far end but only 2 fA with it 0.3 V
+below (tt), so a falling step is slow. This is a datasheet figure with no
+row. A more symmetric element is left for a later revision.

@@ -1,0 +1,91 @@
+Changes to the reviewed plan
+============================
+
+The first transistor-level cut changed the reviewed plan in the places below.
+Everything else stands as planned. Each change is covered by the run named
+beside it, and every figure quoted here is from the schematic.
+
+Pseudo-resistor
+---------------
+
+Each element has two stages in series. A stage is two pfet_01v8 devices of
+0.42 um by 1 um in one n-well, between a near node x and a far node y. One
+device has its gate on y and conducts when x is above y. The other has its
+gate on x and conducts when y is above x, so large signals of either
+polarity conduct. The well of each stage is tied to its far node, so the
+first stage's well sits on the middle node and the second stage's on the
+low-impedance end. Node a (the op-amp input) carries one shared minimum
+diffusion and no well.
+
+The pfet model has no n-well-to-substrate junction. Each well therefore
+carries the kit's n-well diode (``sky130_fd_pr__model__parasitic__diode_pd2nw``,
+whose saturation current equals that of the ps2nw n-well diode and whose area
+capacitance is within 0.4% of it) with an assumed drawn area of 12 um2 and a
+perimeter of 14 um. The diode's anode needs the substrate, so the element
+has a third port:
+
+========== ================================================================
+Port       Use
+========== ================================================================
+a          op-amp input node, high impedance
+b          low-impedance end (vcm or fb)
+vss        substrate, the anode of both well diodes
+========== ================================================================
+
+At 70 C the middle well leaks about 36 fA. The current flows from b through
+the second stage only, so the first stage stays at zero bias. Measured
+conductance at ff_hot is 0.32 pS per element (``noise`` bench).
+
+Trim verification
+-----------------
+
+Step 3 of the trim procedure passes a die when I(VDDA) lies within 4.5% of
+10 uA at 27 C and 1.8 V, not 8%. The 4.5% is the 8% window less the plan's
+temperature (2.5%) and supply (1.0%) budgets, which the tester cannot see.
+The constants and the code equation are defined once, in ``model/trim_pkg.sv``.
+The DAC has N0 = 24 and N_in = 16, so mid code 8 gives twice the input
+current and one step is 1/32 of it.
+
+Bias generator and DAC
+----------------------
+
+The servo amplifier has two stages. A single PMOS-input stage cannot pull
+the pass gate up to about 1.0 V at ff_hot, because its output cannot rise
+above its source. The second stage sinks current from a PMOS diode in the
+bias core, so the pass gate is a low-impedance node. The start-up circuit is
+a long pfet stack that trickles current into the servo tail, with its gates
+on the first tap of the bias resistor.
+
+The DAC switches the gates of its binary segments, not their drains, so
+every unit drain stays on the cascode source and no switch leakage reaches
+the output. The units are 0.42 um by 16 um.
+
+Op-amp load
+-----------
+
+The first cut had a four-high NMOS mirror load whose diode sat at 0.95 V
+while the output side sat at 0.66 V. The pair's two halves then ran at
+different drain voltages, and the difference in their output conductance
+limited the op-amp's CMRR to 65 dB at tt and 57 dB at ff_hot (channel 57 dB
+and 43 dB). The load is now two 31 um by 20 um devices in series per side,
+whose diode voltage matches the second stage's VGS within 50 mV at every
+corner. The sizing script chooses it that way.
+
+In the channel the output moved 125 times the op-amp's input error, so the
+effective noise gain (Cin + Cf + Cp) / Cf is about 125, which implies about
+15 pF on each input node against the 4.2 pF that the sizing script takes
+from the chart's Cgg. This is derived from that ratio, not measured on the node.
+
+Operating point
+---------------
+
+The channel's DC operating point has TOhm nodes and a self-biased servo
+with a zero-current state. Every bench seeds the input nodes, the
+pseudo-resistor middle nodes, the servo's resistor node, VCM and the
+op-amp's inner nodes (``benches/channel_nodeset.sp``), runs with a reltol
+of 3e-3 and 5000 iterations, and fails whenever ngspice falls back to a
+transient operating point. gmin stays at 1e-18 S.
+
+The noise bench measures each pseudo-resistor's conductance in place: the
+current that Cin carries into its node at 1 mHz, divided by the voltage
+across the element, whose real part is the element alone.

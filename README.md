@@ -1,0 +1,86 @@
+# Elkwood-AFE
+
+Elkwood-AFE is one ECG/EEG input channel for a wearable monitoring chip, built as a hard macro on SKY130. A two-stage Miller op-amp with a pfet_01v8 input pair, sized by the gm/ID method, sits inside a capacitive-feedback network of MIM capacitors, so the midband gain is the capacitor ratio of 50 (34 dB). Pseudo-resistors of series pfet_01v8 stages close the DC loop and set the high-pass corner below 1 Hz. A servo bias generator forces a 0.5 V reference across a res_high_po resistor, and its current reaches the op-amp through a 4-bit trim DAC whose code is set in production.
+
+```
+ IN_P --[electrode]--||Cin (10 pF)--+---------------------+
+                                    |  ||Cf (200 fF)       |
+                                    |  ~~ pseudo-R ------ VCM 0.35 V (cm_bias)
+                                    +--(+)\                |
+                                          opamp >--OUT--+--|-- 2 pF sampling load
+                                    +--(-)/   |         |
+ IN_N --[electrode]--||Cin (10 pF)--+         | ibias   |
+                                    |  ||Cf   |         |
+                                    |  ~~ pseudo-R ----fb (joined to OUT)
+                                              |
+ VREF 0.5 V --> bias_gen (servo, res_high_po) --> trim_dac (TRIM[3:0]) --> op-amp tail mirror
+```
+
+In the passband OUT - VCM = 50 (IN_P - IN_N), and the channel does not invert.
+
+## Results
+
+Every figure below comes from the schematic (no layout is drawn yet), from the run `signoff run signoff/afe.toml` of 2026-12-25, and is the worst over the corners tt (27 C, 1.8 V), ss_cold (0 C, 1.62 V) and ff_hot (70 C, 1.98 V). The table is signoff's `spec/table.md` of that run.
+
+| Row | Limit | Worst | Corner | Status |
+|---|---|---|---|---|
+| Closed-loop gain at 100 Hz, mid code | 33 to 35 dB | 33.95 dB | ff_hot | met on the schematic |
+| Upper -3 dB corner | 1 kHz or more | 12.0 kHz | ss_cold | met on the schematic |
+| High-pass corner, at 0 C and 70 C | 1 Hz or less | 0.281 Hz | ff_hot, 70 C | met on the schematic |
+| Input noise, 1 Hz to 1 kHz | 6 uVrms or less | 5.00 uVrms | ff_hot | met on the schematic |
+| Input noise, stretch | 4 uVrms or less | 5.00 uVrms | ff_hot | missed (stretch, gates nothing) |
+| Loop phase margin in the feedback network | 55 deg or more | 89.1 deg | ff_hot | met on the schematic |
+| Servo phase margin | 55 deg or more | 64.3 deg | ff_hot | met on the schematic |
+| Bias start-up after a 1 us or 1 ms ramp | 100 us or less | 22.2 us | ss_cold, 1 us | met on the schematic |
+| Op-amp current after trim | 9.2 to 10.8 uA | 9.67 uA | ff_hot | met on the schematic |
+| Total supply current after trim | 25 uA or less (tt) | 12.27 uA | tt | met on the schematic |
+| CMRR at 50 Hz, worst of 20 mismatch samples | 60 dB or more | 76.2 dB | ff_hot | met on the schematic |
+| Whole channel in transient, 100 Hz tone (typical) | 33 to 35 dB | 33.95 dB | tt | met on the schematic |
+| Whole channel in transient, 100 Hz tone | 33 to 35 dB | 33.95 dB | ff_hot | met on the schematic |
+| Model gain against the transistors | within 0.5 dB | not measured | | open: no model yet |
+
+The verdict of that run is SIGNOFF OPEN. What is not done yet is listed in `signoff/pending`, which CI prints.
+
+## Quick start
+
+The project needs the machine's `signoff` command, ngspice, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: it runs the benches at every corner and holds each figure to the specification's limits. Only a run whose last line says SIGNOFF PASS is signed off.
+
+Two commands do all the set-up on a fresh machine (they install numpy, matplotlib and pytest by pip when missing):
+
+```
+make channel     # the whole channel at the typical corner; prints gain_db
+make test        # gm/ID charts, pytest, then signoff run signoff/afe.toml
+```
+
+`make sim BENCH=ac CORNER=ss_cold` runs any bench at one corner while you work, and `make sizing` prints the op-amp sizes from the gm/ID charts.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| VDDA | supply | Op-amp core only, 1.62 to 1.98 V. It must reach its own pad, because the tester trims on I(VDDA) alone |
+| VDDB | supply | Bias generator, trim DAC and VCM bias |
+| VSS | ground | Substrate and ground |
+| VREF | input | 0.5 V reference |
+| IN_P, IN_N | input | Electrode inputs, AC-coupled through 10 pF |
+| OUT | output | VCM + 50 (IN_P - IN_N), for a 2 pF sampling load |
+| VCM | output | 0.35 V common-mode level, 0.7 x VREF |
+| TRIM0 to TRIM3 | input | Bias trim code, TRIM3 the most significant bit, static CMOS levels from VDDB |
+
+## Trim
+
+The tester measures I(VDDA) at mid code 8 at 27 C and 1.8 V, computes code = clamp(round(32 x 10 uA / I_mid - 24), 0, 15), sets it and measures again. A die passes when the second reading lies within 4.5% of 10 uA. That limit is the 8% window of the specification less the temperature and supply drift that the tester cannot see. The equation and its constants are defined once, in `model/trim_pkg.sv`, and the `trim` bench runs the package's own code in Icarus.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | One hand-written SPICE subcircuit a block. `cap_array.sp` is typed out by `gen_cap_array.py` |
+| `benches/` | ngspice decks, the trim command bench and their post scripts |
+| `sizing/` | gm/ID sweeps (`charts.py`), chart pictures, and the op-amp sizing script |
+| `model/` | Trim constants and code equation in SystemVerilog |
+| `signoff/` | The locked limits, the configuration and the pending list |
+| `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | Design review, design notes, plan changes and the gm/ID charts |
+
+The chart pictures in `doc/` are generated by `sizing/plot_charts.py` (`make plots`).
