@@ -3,17 +3,7 @@
 .include cells/afe_core.sp
 .include cells/bias_gen.sp
 
-* supplies and reference
-VDDA vdda 0 {vdd}
-VDDB vddb 0 {vdd}
-VREFSRC vref_src 0 0.5
-RREF vref_src vref 1k
-
-* mid code through 1k from the rails
-RTRIM0 0 trim0 1k
-RTRIM1 0 trim1 1k
-RTRIM2 0 trim2 1k
-RTRIM3 vddb trim3 1k
+.include benches/channel_supplies.sp
 
 * electrodes: 300 mV offset on IN_P, 1 mV differential tone split across both
 VINP src_p 0 DC 0.3 SIN(0.3 0.5m 100)

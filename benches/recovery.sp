@@ -3,15 +3,7 @@ Recovery of the channel from an electrode step
 .include cells/afe_core.sp
 .include cells/bias_gen.sp
 
-* supplies, reference and mid code
-VDDA vdda 0 {vdd}
-VDDB vddb 0 {vdd}
-VREFSRC vref_src 0 0.5
-RREF vref_src vref 1k
-RTRIM0 0 trim0 1k
-RTRIM1 0 trim1 1k
-RTRIM2 0 trim2 1k
-RTRIM3 vddb trim3 1k
+.include benches/channel_supplies.sp
 
 * 300 mV step on IN_P at 1 s, 1 ms edge, rising first
 Vsource_p source_p 0 pwl(0 0 1 0 1.001 0.3)
