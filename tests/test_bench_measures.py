@@ -1,0 +1,73 @@
+# Measurements of the ac, channel and start-up benches on known signals
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def control_block(bench):
+    text = (ROOT / "benches" / bench).read_text()
+    match = re.search(r"(?ms)^\.control$.*?^\.endc$", text)
+    assert match, f"{bench} has no .control block"
+    return match.group(0)
+
+
+def run_case(tmp_path, case_text, bench):
+    assert shutil.which("ngspice"), "ngspice is not on the PATH"
+    deck = tmp_path / "case.sp"
+    deck.write_text(case_text + control_block(bench) + "\n.end\n")
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    print(f"running the {bench} measurements on {deck.name}")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=300)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return {name: float(value) for name, value in
+            re.findall(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", result.stdout)}
+
+
+def bandpass(high_pass_hz):
+    return (CASES / "known_bandpass.sp").read_text().replace("HP_HZ", repr(high_pass_hz))
+
+
+def test_ac_finds_known_corners(tmp_path):
+    figures = run_case(tmp_path, bandpass(0.1), "ac.sp")
+    assert figures["gain_100hz_db"] == pytest.approx(20 * math.log10(50), abs=0.01)
+    # the bench takes 3 dB, not 3.0103 dB, below the 100 Hz gain
+    assert figures["f_lower_hz"] == pytest.approx(0.1 / math.sqrt(10 ** 0.3 - 1), rel=5e-3)
+    assert figures["f_upper_hz"] == pytest.approx(1e4 * math.sqrt(10 ** 0.3 - 1), rel=5e-3)
+
+
+def test_ac_prints_no_corner_below_the_sweep(tmp_path):
+    figures = run_case(tmp_path, bandpass(1e-7), "ac.sp")
+    assert "f_lower_hz" not in figures
+    assert figures["f_upper_hz"] == pytest.approx(1e4 * math.sqrt(10 ** 0.3 - 1), rel=5e-3)
+
+
+def tone(gain, phase_deg):
+    text = (CASES / "known_tone.sp").read_text()
+    return text.replace("PHASE_DEG", repr(phase_deg)).replace("GAIN", repr(gain))
+
+
+@pytest.mark.parametrize("gain, phase_deg", [(50, 0.01), (25, 0.01), (50, 60.0)])
+def test_channel_gain_of_known_tone(tmp_path, gain, phase_deg):
+    figures = run_case(tmp_path, tone(gain, phase_deg), "channel.sp")
+    expected = 20 * math.log10(gain * math.cos(math.radians(phase_deg)))
+    assert figures["gain_db"] == pytest.approx(expected, abs=0.02)
+
+
+def test_startup_known_settling(tmp_path):
+    figures = run_case(tmp_path, (CASES / "known_settling.sp").read_text(), "startup.sp")
+    assert figures["settle_us"] == pytest.approx(10 * math.log(100) - 1, abs=0.1)
+
+
+def test_startup_prints_nothing_when_never_settled(tmp_path):
+    case = (CASES / "known_settling.sp").read_text().replace(
+        "v = 0.5 * (1 - exp(-time / 10u))", "v = 0.49 * (1 - exp(-time / 10u))")
+    figures = run_case(tmp_path, case, "startup.sp")
+    assert "settle_us" not in figures
