@@ -44,12 +44,25 @@ XR3 r2 r3 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XR4 r3 r4 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XR5 r4 vss vss sky130_fd_pr__res_high_po w=0.35 l=100
 
-* start-up trickle into the servo tail
-* The stack gates sit on the first resistor tap, so the servo has tail current in the all-off
-* state and the trickle falls to a few tens of nA once the tap reaches 0.4 V. The tap keeps
-* their gate capacitance off vr, where it would cost servo phase margin.
-XS1 s1 r1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS2 s2 r1 s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS3 bias r1 s2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* start-up trickle into the servo tail, switched off once the mirrors carry current
+* A weak pull-up holds kill high while no mirror current flows, so run is low and the
+* stack feeds the servo tail. Once running, a copy of the bias current holds kill at VSS,
+* run goes to VDD and the stack is off, so nothing is injected into the servo loop.
+XSU1 sense gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ one mirror unit, 0.1 uA sense current
+XSU2 sense sense vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ sense diode
+XSU3 kill sense vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=4 ad=0.4872 as=0.4872 pd=3.68 ps=3.68 $ 4 x the diode, sinks 0.4 uA against the pull-up
+XSU4 p1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ pull-up stack of eight, 128 um long for 50 to 130 nA
+XSU5 p2 vss p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU6 p3 vss p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU7 p4 vss p3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU8 p5 vss p4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU9 p6 vss p5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU10 p7 vss p6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU11 kill vss p7 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSU12 run kill vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ static inverter, kill to run
+XSU13 run kill vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS1 s1 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trickle stack, about 0.1 uA while run is low
+XS2 s2 run s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS3 bias run s2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 .ends bias_core

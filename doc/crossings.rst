@@ -24,7 +24,7 @@ figures are from the schematic, at mid code except in ``trim``.
      - 6.7e-5 Hz
    * - Tail VSD (``ac``)
      - 0.443 V
-     - 0.616 V
+     - 0.610 V
    * - Input noise (``noise``)
      - 5.06 uVrms
      - 3.92 uVrms
@@ -32,19 +32,18 @@ figures are from the schematic, at mid code except in ``trim``.
      - 89.1 deg
      - 89.7 deg
    * - Servo phase margin (``servo``)
-     - 71.1 deg
-     - 64.7 deg
+     - 75.7 deg
+     - 76.4 deg
    * - Trimmed op-amp current (``trim``, code 4 and 12)
-     - 9.60 uA
+     - 9.59 uA
      - 10.26 uA
    * - CMRR at 50 Hz, nominal (``trim``)
      - 77.1 dB
-     - 87.9 dB
+     - 86.9 dB
    * - Transient gain (``channel``)
      - 33.952 dB
      - 33.958 dB
 
-The start-up bench settled in 11.7 us after a 1 us ramp at ff, 70 C and
-1.62 V, and within the ramp for a 1 ms ramp (run while the bias generator
-was designed). Nothing stopped working at a crossing, so no crossing row
-was added.
+The start-up bench settled 12.7 us after a 1 us ramp at ff, 70 C and 1.62 V
+and 11.9 us at ss, 0 C and 1.98 V, and within the ramp for a 1 ms ramp at
+both. Nothing stopped working at a crossing, so no crossing row was added.

@@ -86,6 +86,29 @@ pass gate up to about 1.0 V at ff_hot, because its output cannot rise above
 its source. The servo now has a second stage that sinks current from a PMOS
 diode in the bias core.
 
+Start-up that never turned off
+------------------------------
+
+The first start-up stack fed the servo tail from the first resistor tap,
+which sits at 0.4 V when running, so it never turned off. It injected
+24 nA at ss_cold and 150 nA at ff_hot into a tail whose own mirror unit
+carries 100 nA, and the servo margin was 64.3 degrees at ff_hot (``servo``).
+Three replacements were tried (``startup`` and ``servo``, schematic):
+
+1. A kill node (weak pull-up against a copy of the bias current) driving an
+   NMOS that pulls the mirror gate down. The servo margin rose to 75.7
+   degrees, but after a 1 us ramp the start-up took 133 us at ff_hot, over
+   the 100 us limit. The kick released at about a third of the bias current,
+   and the servo's compensation node then slewed on the bare tail current.
+2. The same with a two-unit servo tail and then a weaker kick. The kill
+   node went into a relaxation oscillation, and start-up still took 125 us
+   (ff_hot) and 92 us (ss_cold).
+3. The kill node driving a static inverter that turns the original stack
+   off. The stack feeds the tail while the bias is off, as before, and
+   injects less than 1e-4 pA once running. Start-up takes 7 to 24 us at the
+   corners and 12 us at the crossings, and the worst servo margin is 75.7
+   degrees. This form is in the cell.
+
 gmin sensitivity
 ----------------
 

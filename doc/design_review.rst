@@ -5,8 +5,12 @@ The plan was reviewed before any circuit was drawn, by reviewers who had no
 part in it and who got only the specification and the plan. They worked
 concrete cases through it and reported each fault with its failing case. A
 second reading of the plan and the specification found two more cases, and
-the first transistor-level runs found a third. The plan was fixed for each,
-and no limit was eased.
+the first transistor-level runs found a third. The changes that the first
+cut made to the plan (``doc/plan_changes.rst``) were then reviewed in the
+same way by a reviewer who had no part in them and who got only the
+specification, the plan and the changes. It worked cases by hand and with
+its own small decks of single kit devices, and read none of the circuits.
+No limit was eased.
 
 Each row names the test or the run that covers it. "Exists" means the test or
 run is in the project now and runs in CI. "Later" means it comes with the
@@ -131,3 +135,101 @@ Cases from the second reading
      - Exists: ``tests/test_trim_bench.py`` runs the package's own
        verification on this die and on both edges of the limit; the
        ``trim`` bench prints ``test_pass``.
+
+Case from the first transistor-level runs
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R3-1
+     - The channel's CMRR at 50 Hz was 57.4 dB at tt with no mismatch and
+       42.7 dB at ff_hot. The pair's two halves sat at 0.37 V and 0.66 V of
+       source-drain voltage, and the difference of their output conductance
+       turned the tail's common-mode swing into an input error of 5.2e-4.
+     - blocks a row
+     - The mirror load's diode voltage matches the second stage's VGS
+       within 50 mV (two 31 um by 20 um devices in series per side).
+     - Exists: ``cmrr_50hz`` at every corner with 20 samples, worst 76.2 dB.
+
+Review of the changed plan
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R4-1
+     - Recovery from a 300 mV electrode step is slow in the polarity where no
+       source-to-well junction of the element is forward biased. Worked by
+       hand it takes 1 h for a rising and 5.6 h for a falling step at tt.
+     - product failure
+     - Still open. The simulated channel, whose output swings to the rail,
+       recovers in 1.75 s (rising) and 710 s (falling) at tt and 27 C, but
+       a falling step at 0 C is not back within 3000 s. A more symmetric
+       element is needed.
+     - Exists: ``benches/recovery.sp``, run by hand, figures in
+       ``doc/design_notes.rst``. Listed in ``signoff/pending`` as
+       ``recovery``.
+   * - R4-2
+     - Magic extracts no n-well-to-substrate diode, so the four well diodes
+       in ``pseudo_res`` cannot match in LVS. Dropping them reads 0.525 pS
+       instead of 0.323 pS at ff and 70 C.
+     - blocks a row
+     - Not built yet. When the core is drawn, the well diodes move into a
+       schematic-only subcircuit that the decks include beside both the
+       schematic and the extracted core, with the drawn well area and
+       perimeter.
+     - Later: the drawn core's LVS and extracted ``high_pass_corner``.
+       Listed under ``afe_core_layout``.
+   * - R4-3
+     - Drawn as two generator devices, each stage gives nodes a and m about
+       2 um of diffusion edge each, which gives 1.45 pS and a 1.15 Hz
+       corner at ff and 70 C. A netlist with ad=0 and pd=0 adds a false
+       0.29 pS per device.
+     - risks a row
+     - Not built yet. Each stage is to be drawn as one diffusion strip with
+       a minimum contacted middle, and the extracted field edge of a and m
+       kept under 1.5 um. All 153 MOS lines in ``cells/`` carry nonzero
+       ad, as, pd and ps (checked by a script over every device line).
+     - Later: the drawn core's extracted ``high_pass_corner``. Listed under
+       ``afe_core_layout``.
+   * - R4-4
+     - The start-up stack never turned off. Measured (``signoff sim``,
+       schematic), it fed 24 nA (ss_cold) to 150 nA (ff_hot) into the servo
+       tail, whose own mirror unit carries 100 nA.
+     - risks a row
+     - Fixed. A copy of the bias current holds a kill node low once the
+       mirrors run, and an inverter then turns the stack off. The stack
+       injects less than 1e-4 pA when running, the servo margin rose from
+       64.3 to 75.7 degrees (ff_hot), and start-up after a 1 us ramp takes
+       24 us at ss_cold. Two other forms were tried first and missed the
+       start-up row (``doc/design_notes.rst``).
+     - Exists: ``servo_phase_margin`` and ``startup`` at every corner.
+   * - R4-5
+     - The one-point trim cannot see a leak on VDDA. A die with a 2.0 uA leak
+       reads 12.0 uA at mid code, gets code 3 and passes at 10.44 uA with
+       its op-amp 15.6% low.
+     - product failure
+     - Still open. The specification fixes a one-point procedure, so a
+       two-point screen (codes 0 and 15, rejecting an intercept above about
+       0.3 uA) is a change to the specification's procedure and is not made
+       here.
+     - Listed in ``signoff/pending`` as ``trim_leak_screen``.
+
+The reviewer also worked these cases and found that they hold: the element's
+conductance of 0.32 pS at ff and 70 C; no gate current in the pfet model; the
+operating-point method at ff and 70 C and at ss and 0 C; the noise sum with
+the larger effective input capacitance (4.6 uVrms by hand); the 4.5% test
+limit, which rejects no good die; the tail headroom at ss, 0 C and 1.62 V.

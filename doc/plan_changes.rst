@@ -53,8 +53,10 @@ The servo amplifier has two stages. A single PMOS-input stage cannot pull
 the pass gate up to about 1.0 V at ff_hot, because its output cannot rise
 above its source. The second stage sinks current from a PMOS diode in the
 bias core, so the pass gate is a low-impedance node. The start-up circuit is
-a long pfet stack that trickles current into the servo tail, with its gates
-on the first tap of the bias resistor.
+a long pfet stack that feeds the servo tail while the mirrors carry no
+current. A mirror unit's copy of the bias current pulls a kill node low
+against a weak pull-up once the bias runs, and a static inverter then turns
+the stack off, so nothing is injected into the servo loop in operation.
 
 The DAC switches the gates of its binary segments, not their drains, so
 every unit drain stays on the cascode source and no switch leakage reaches
