@@ -38,7 +38,7 @@ error current of (gds1 - gds2) / gm = 5.2e-4, which matched the measured
 input error of 5.22e-4. The noise gain of about 125 then raised it at the
 output. The load was changed to two 31 um by 20 um devices in series per
 side, whose diode voltage matches the second stage's VGS, and the channel
-now gives 76.2 dB worst of 20 samples at ff_hot (``trim``).
+now gives 75.2 dB worst of 20 samples at ff_hot (``trim``).
 
 The sizing script takes the pair's gate capacitance from the chart's Cgg, 4.2 pF
 per side. In the channel, the output moved 125 times the op-amp's input

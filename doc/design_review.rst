@@ -156,7 +156,7 @@ Case from the first transistor-level runs
      - blocks a row
      - The mirror load's diode voltage matches the second stage's VGS
        within 50 mV (two 31 um by 20 um devices in series per side).
-     - Exists: ``cmrr_50hz`` at every corner with 20 samples, worst 76.2 dB.
+     - Exists: ``cmrr_50hz`` at every corner with 20 samples, worst 75.2 dB.
 
 Review of the changed plan
 --------------------------

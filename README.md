@@ -27,15 +27,15 @@ Every figure below comes from the schematic (no layout is drawn yet), from the r
 | Closed-loop gain at 100 Hz, mid code | 33 to 35 dB | 33.95 dB | ff_hot | met on the schematic |
 | Upper -3 dB corner | 1 kHz or more | 12.0 kHz | ss_cold | met on the schematic |
 | High-pass corner, at 0 C and 70 C | 1 Hz or less | 0.281 Hz | ff_hot, 70 C | met on the schematic |
-| Input noise, 1 Hz to 1 kHz | 6 uVrms or less | 5.00 uVrms | ff_hot | met on the schematic |
-| Input noise, stretch | 4 uVrms or less | 5.00 uVrms | ff_hot | missed (stretch, gates nothing) |
+| Input noise, 1 Hz to 1 kHz | 6 uVrms or less | 5.05 uVrms | ff_hot | met on the schematic |
+| Input noise, stretch | 4 uVrms or less | 5.05 uVrms | ff_hot | missed (stretch, gates nothing) |
 | Loop phase margin in the feedback network | 55 deg or more | 89.1 deg | ff_hot | met on the schematic |
-| Servo phase margin | 55 deg or more | 64.3 deg | ff_hot | met on the schematic |
-| Bias start-up after a 1 us or 1 ms ramp | 100 us or less | 22.2 us | ss_cold, 1 us | met on the schematic |
-| Op-amp current after trim | 9.2 to 10.8 uA | 9.67 uA | ff_hot | met on the schematic |
-| Total supply current after trim | 25 uA or less (tt) | 12.27 uA | tt | met on the schematic |
-| CMRR at 50 Hz, worst of 20 mismatch samples | 60 dB or more | 76.2 dB | ff_hot | met on the schematic |
-| Whole channel in transient, 100 Hz tone (typical) | 33 to 35 dB | 33.95 dB | tt | met on the schematic |
+| Servo phase margin | 55 deg or more | 75.7 deg | ff_hot | met on the schematic |
+| Bias start-up after a 1 us or 1 ms ramp | 100 us or less | 24.1 us | ss_cold, 1 us | met on the schematic |
+| Op-amp current after trim | 9.2 to 10.8 uA | 9.66 uA | ff_hot | met on the schematic |
+| Total supply current after trim | 25 uA or less (tt) | 12.37 uA | tt | met on the schematic |
+| CMRR at 50 Hz, worst of 20 mismatch samples | 60 dB or more | 75.2 dB | ff_hot | met on the schematic |
+| Whole channel in transient, 100 Hz tone (typical) | 33 to 35 dB | 33.96 dB | tt | met on the schematic |
 | Whole channel in transient, 100 Hz tone | 33 to 35 dB | 33.95 dB | ff_hot | met on the schematic |
 | Model gain against the transistors | within 0.5 dB | not measured | | open: no model yet |
 
