@@ -1,4 +1,4 @@
-# Measurements of the ac, channel and start-up benches on known signals
+# Measurements of the benches on known signals
 import math
 import re
 import shutil
@@ -71,3 +71,32 @@ def test_startup_prints_nothing_when_never_settled(tmp_path):
         "v = 0.5 * (1 - exp(-time / 10u))", "v = 0.49 * (1 - exp(-time / 10u))")
     figures = run_case(tmp_path, case, "startup.sp")
     assert "settle_us" not in figures
+
+
+# bench file, driving node, driven node, voltage probe, current probe
+LOOP_BENCHES = [
+    ("loop.sp", "out", "fb", "VPROBE", "IPROBE"),
+    ("servo.sp", "out", "gate", "Vinj", "Iinj"),
+]
+
+
+def known_loop(driver, driven, vname, iname, load="1e4"):
+    netlist = (CASES / "known_loop.sp").read_text()
+    for placeholder, name in (("DRIVEN", driven), ("DRIVER", driver),
+                              ("VPROBE", vname), ("IPROBE", iname)):
+        netlist = netlist.replace(placeholder, name)
+    return netlist.replace(f"Ro y {driver} 1e4", f"Ro y {driver} {load}")
+
+
+@pytest.mark.parametrize("bench, driver, driven, vname, iname", LOOP_BENCHES)
+def test_probe_recovers_known_margin(tmp_path, bench, driver, driven, vname, iname):
+    figures = run_case(tmp_path, known_loop(driver, driven, vname, iname), bench)
+    assert figures["ugf_hz"] == pytest.approx(15.836e6, rel=3e-3)
+    assert figures["phase_margin_deg"] == pytest.approx(11.48, abs=0.3)
+
+
+@pytest.mark.parametrize("bench, driver, driven, vname, iname", LOOP_BENCHES)
+def test_probe_sees_the_second_pole_leave(tmp_path, bench, driver, driven, vname, iname):
+    # Without the 10 kOhm the probe load adds no pole, so the margin nears 90 deg
+    figures = run_case(tmp_path, known_loop(driver, driven, vname, iname, load="1e-3"), bench)
+    assert figures["phase_margin_deg"] == pytest.approx(90.0, abs=1.5)
