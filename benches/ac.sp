@@ -4,6 +4,7 @@ AC response of the channel
 .include cells/bias_gen.sp
 
 .include benches/channel_supplies.sp
+.include benches/mid_code.sp
 
 * electrodes, differential drive
 VSRCP src_p 0 dc 0 ac 0.5

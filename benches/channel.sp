@@ -4,6 +4,7 @@
 .include cells/bias_gen.sp
 
 .include benches/channel_supplies.sp
+.include benches/mid_code.sp
 
 * electrodes: 300 mV offset on IN_P, 1 mV differential tone split across both
 VINP src_p 0 DC 0.3 SIN(0.3 0.5m 100)

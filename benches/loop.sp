@@ -3,6 +3,7 @@ Loop gain of the channel, Tian probe between out and fb
 .include cells/bias_gen.sp
 
 .include benches/channel_supplies.sp
+.include benches/mid_code.sp
 
 * electrodes at rest
 REP 0 in_p 100k

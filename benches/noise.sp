@@ -4,6 +4,7 @@ Input-referred noise of the channel
 .include cells/bias_gen.sp
 
 .include benches/channel_supplies.sp
+.include benches/mid_code.sp
 
 * electrodes, noiseless so the row leaves out their own noise
 Vsource_p source_p 0 dc 0 ac 1

@@ -4,6 +4,7 @@ Recovery of the channel from an electrode step
 .include cells/bias_gen.sp
 
 .include benches/channel_supplies.sp
+.include benches/mid_code.sp
 
 * 300 mV step on IN_P at 1 s, 1 ms edge, rising first
 Vsource_p source_p 0 pwl(0 0 1 0 1.001 0.3)

@@ -13,6 +13,9 @@ import subprocess
 import sys
 from pathlib import Path
 
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from op_guard import OperatingPointError, check_log as check_operating_point  # noqa: E402
+
 ROOT = Path(__file__).resolve().parent.parent
 TRIM_PACKAGE = ROOT / "model" / "trim_pkg.sv"
 TRIM_CALCULATOR = ROOT / "model" / "trim_calc.sv"
@@ -60,11 +63,8 @@ def channel_deck(header_path, netlist_path, code, analysis):
              f".include {header_path}",
              f".include {netlist_path}"]
     lines += [f".include {ROOT / cell}" for cell in PARENT_CELLS]
+    lines.append(f".include {ROOT / 'benches' / 'channel_supplies.sp'}")
     lines += [
-        "VDDA vdda 0 {vdd}",
-        "VDDB vddb 0 {vdd}",
-        "VREFSRC vref_src 0 0.5",
-        "RREF vref_src vref 1k",
         "VINP src_p 0 0 ac 0",
         "VINN src_n 0 0 ac 0",
         "REP src_p in_p 100k",
@@ -130,7 +130,7 @@ def parse_figures(log, names):
 
 
 def check_log(log):
-    for pattern in (r"Transient op started", r"(?i)\berror\b", r"(?i)simulation\(s\) aborted", r"(?i)no convergence",
+    for pattern in (r"(?i)\berror\b", r"(?i)simulation\(s\) aborted", r"(?i)no convergence",
                     r"(?i)gmin stepping failed.*\n.*source stepping failed"):
         match = re.search(pattern, log)
         if match:
@@ -141,17 +141,21 @@ SPICE_INIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
 
 
 def run_deck(directory, name, text):
-    (directory / ".spiceinit").write_text(SPICE_INIT)
     deck = directory / f"{name}.sp"
     deck.write_text(text)
     progress(f"running {deck.name}")
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=directory,
                             capture_output=True, text=True, timeout=1800)
     log = result.stdout + result.stderr
-    (directory / f"{name}.log").write_text(log)
+    log_path = directory / f"{name}.log"
+    log_path.write_text(log)
     if result.returncode != 0:
         raise BenchError(f"ngspice exited {result.returncode} on {deck.name}")
     check_log(log)
+    try:
+        check_operating_point(log_path)
+    except OperatingPointError as error:
+        raise BenchError(str(error)) from None
     return log
 
 
@@ -198,6 +202,7 @@ def main():
         directory = Path(os.environ["SIGNOFF_DIR"])
     except KeyError as missing:
         raise BenchError(f"environment variable {missing} is not set") from None
+    (directory / ".spiceinit").write_text(SPICE_INIT)
     package = TRIM_PACKAGE.read_text()
     trim_temp = package_constant(package, "TRIM_TEMP_C")
     trim_vdd = package_constant(package, "TRIM_VDD_V")
