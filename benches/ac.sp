@@ -1,6 +1,5 @@
 AC response of the channel
 .include cells/afe_channel.sp
-.include cells/afe_core.sp
 .include cells/bias_gen.sp
 
 .include benches/channel_supplies.sp
@@ -21,7 +20,7 @@ CLOAD out 0 2p
 
 .control
 op
-let tail_vsd_v = v(vdda) - v(xdut.xcore.xamp.tail)
+let tail_vsd_v = v(vdda) - v(xdut.xcore.tail)
 let inp_dc_v = v(xdut.xcore.inp)
 let inn_dc_v = v(xdut.xcore.inn)
 let out_dc_v = v(out)

@@ -1,5 +1,4 @@
 Loop gain of the channel, Tian probe between out and fb
-.include cells/afe_core.sp
 .include cells/bias_gen.sp
 
 .include benches/channel_supplies.sp
@@ -17,7 +16,8 @@ CEN 0 in_n 10n
 Xbias VDDB VSS VREF idac icm bias_gen
 Xdac VDDB VSS idac ibias TRIM0 TRIM1 TRIM2 TRIM3 trim_dac
 Xcm VSS icm VCM cm_bias
-Xcore VDDA VSS IN_P IN_N VCM ibias OUT FB afe_core
+Xcore VDDA VSS IN_P IN_N VCM ibias OUT FB mid_p mid_n afe_core
+Xwells VSS mid_p VCM mid_n FB well_diodes
 .ends channel_open
 
 XDUT vdda vddb 0 vref in_p in_n out fb vcm trim0 trim1 trim2 trim3 channel_open

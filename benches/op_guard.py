@@ -2,6 +2,7 @@
 """Operating-point guard for the TOhm benches."""
 
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -9,6 +10,19 @@ LOG_FILE = "run.log"
 
 # ngspice falls back to these when Newton fails, and the result is no DC solution
 FALLBACK_MARKS = ("Transient op started",)
+
+# A seed or probe of a net that the netlist lacks is only a warning, and the run goes on.
+# A failed meas leaves its own result unavailable too, so only a hierarchical name counts.
+MISSING_NODE_PATTERNS = (
+    re.compile(r"(?im)^.*\bon non-existent node\b.*$"),
+    re.compile(r"(?im)^.*\bvector \S*\.\S* is not available\b.*$"),
+    re.compile(r"(?im)^.*\bno such vector\b.*$"),
+)
+
+# Extraction renumbers the core's devices, and a meas of a device parameter that does
+# not exist reads 0 with no message, so decks take nothing from a core device.
+DECK_FILE = "run.sp"
+CORE_DEVICE_PROBE = re.compile(r"(?im)^[^*\n]*(@\w\.(?:\S*\.)?xcore\.\S*)")
 
 
 class OperatingPointError(Exception):
@@ -25,6 +39,17 @@ def check_log(path):
         if mark in text:
             raise OperatingPointError(
                 f"{path}: '{mark}', the op point is a transient end state, not a DC solution")
+    for pattern in MISSING_NODE_PATTERNS:
+        match = pattern.search(text)
+        if match:
+            raise OperatingPointError(
+                f"{path}: a seeded or probed net is missing: {match.group(0).strip()}")
+    deck = path.with_name(DECK_FILE)
+    if deck.is_file():
+        match = CORE_DEVICE_PROBE.search(deck.read_text(errors="replace"))
+        if match:
+            raise OperatingPointError(
+                f"{deck}: probes a device inside the core, which extraction renames: {match.group(1)}")
 
 
 def main(argv):

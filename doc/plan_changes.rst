@@ -91,3 +91,58 @@ transient operating point. gmin stays at 1e-18 S.
 The noise bench measures each pseudo-resistor's conductance in place: the
 current that Cin carries into its node at 1 mHz, divided by the voltage
 across the element, whose real part is the element alone.
+
+Drawn core
+----------
+
+Drawing the core changes the reviewed plan in the places below.
+
+Probed nets at the core's level. The nets that benches seed or probe are nets
+of ``afe_core`` itself, so that the same name reaches them in the schematic,
+in the extracted core and in a core drawn with a fault. ``opamp`` gains the
+ports ``tail``, ``o1`` and ``mir``, and ``pseudo_res`` has the ports ``a``,
+``b`` and ``m`` (its middle node). In ``afe_core`` these are the nets
+``tail``, ``o1``, ``mir``, ``mid_p`` and ``mid_n``, and each carries a label
+on metal in the layout's top cell with ``inp`` and ``inn``. A bench probes
+``xdut.xcore.tail``, never ``xdut.xcore.xamp.tail``.
+
+Well diodes beside the core. ``pseudo_res`` holds no diode and has no
+substrate port. The four n-well diodes are a schematic-only cell,
+``well_diodes`` (ports ``vss mid_p vcm mid_n fb``), placed in ``afe_channel``
+beside the core, and in the loop bench's open channel. The middle nodes
+reach it through two new ports of ``afe_core``, ``mid_p`` and ``mid_n``, so
+the core's ports are ``vdda vss in_p in_n vcm ibias out fb mid_p mid_n``. The
+second-stage wells sit on ``vcm`` and ``fb``, which are ports already. The
+diodes carry the drawn well area and perimeter, and they are the same in the
+schematic and the extracted runs. LVS compares the core without them.
+
+Capacitor array from one map. ``cells/gen_cap_array.py`` holds the array's
+placement map (which unit sits at each grid position). The netlist is
+written from that map, and the layout script reads the same map from the
+script, so a change of any count reaches both views. The Cf fault edits the
+map, and its build rebuilds the netlist and the layout.
+
+Layout files. ``layout/afe_core.tcl`` assembles the core and wires the blocks
+with explicit paint. The op-amp, the capacitor array and the pseudo-resistor
+are each drawn by one file in ``layout/`` that the top script sources, one
+block a file as in ``cells/``. The Miller capacitor is one generator array
+of 17 x 2 units. The generator joins the plates only within a column, so the
+columns are joined with explicit metal4 bars. The array's horizontal pitch
+is 13.1 um, because the bottom plate spans the unit's whole 11.86 um width
+and Magic's capm.11 rule needs 1.34 um from it to the next unit's MIM. The
+vertical pitch stays 12.5 um.
+
+Floorplan. The capacitor array is on the left. The op-amp is on its right,
+with the input pair on the op-amp's left edge so that ``inp`` and ``inn``
+stay short, and the pseudo-resistors sit in the gap between the array's right
+edge and the pair. ``out`` leaves the op-amp at its bottom edge and never
+crosses the array. ``fb`` leaves the array on its right edge, runs to the
+inverting pseudo-resistor, and then down the gap and along the bottom edge to
+its port beside ``out``, so the join of the two at the channel's level is
+short. ``mid_p`` and ``mid_n`` are pins for the simulation's well diodes only
+and are left open in use.
+
+Missing nets fail a run. ngspice only warns when a ``.nodeset``, ``.ic`` or
+probe names a net that the netlist lacks. ``benches/op_guard.py`` fails a run
+whose log shows "on non-existent node" or an unavailable vector with a
+hierarchical name, and every bench, the trim bench included, runs that check.

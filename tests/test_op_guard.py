@@ -45,3 +45,74 @@ def test_empty_log_fails(tmp_path):
     result = run_guard(tmp_path)
     assert result.returncode != 0
     assert "no analysis ran" in result.stderr
+
+
+# Lines as ngspice 45 prints them for a seed, an initial condition and a probe of a missing net
+NODESET_LOG = (CLEAN_LOG
+               + "Warning : Nodeset on non-existent node - xdut.xcore.xres_p.n1, ignored\n"
+               + "   Please check line .nodeset v(xdut.xcore.xres_p.n1)=0.35\n")
+IC_LOG = CLEAN_LOG + "Warning : IC on non-existent node - xdut.xcore.tail, ignored\n"
+PROBE_LOG = (CLEAN_LOG
+             + "Warning from checkvalid: vector xdut.xcore.xamp.tail is not available "
+             + "or has zero length.\n"
+             + 'Error: RHS "v(xdut.xcore.xamp.tail)" invalid\n')
+
+# A failed meas leaves its own plain-named result unavailable, which is no missing net
+FAILED_MEASURE_LOG = (CLEAN_LOG
+                      + "Warning from checkvalid: vector back_in_band_s is not available "
+                      + "or has zero length.\n")
+
+
+def test_nodeset_on_missing_net_fails(tmp_path):
+    (tmp_path / "run.log").write_text(NODESET_LOG)
+    result = run_guard(tmp_path)
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert "xdut.xcore.xres_p.n1" in result.stderr
+
+
+def test_initial_condition_on_missing_net_fails(tmp_path):
+    (tmp_path / "run.log").write_text(IC_LOG)
+    result = run_guard(tmp_path)
+    assert result.returncode != 0
+    assert "xdut.xcore.tail" in result.stderr
+
+
+def test_probe_of_missing_net_fails(tmp_path):
+    (tmp_path / "run.log").write_text(PROBE_LOG)
+    result = run_guard(tmp_path)
+    assert result.returncode != 0
+    assert "xdut.xcore.xamp.tail" in result.stderr
+
+
+def test_failed_measure_is_no_missing_net(tmp_path):
+    (tmp_path / "run.log").write_text(FAILED_MEASURE_LOG)
+    result = run_guard(tmp_path)
+    assert result.returncode == 0, result.stderr
+
+
+def test_measure_of_missing_net_fails(tmp_path):
+    (tmp_path / "run.log").write_text(
+        CLEAN_LOG + "Error: measure  avgv  avg(TRIG) : no such vector as 'v(xdut.xcore.tail)'\n")
+    result = run_guard(tmp_path)
+    assert result.returncode != 0
+    assert "no such vector" in result.stderr
+
+
+def test_deck_probing_a_core_device_fails(tmp_path):
+    (tmp_path / "run.log").write_text(CLEAN_LOG)
+    (tmp_path / "run.sp").write_text(
+        "* run\n.save v(out) @m.xdut.xcore.xamp.xm5a.msky130_fd_pr__pfet_01v8[id]\n")
+    result = run_guard(tmp_path)
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert "inside the core" in result.stderr
+
+
+def test_deck_probing_a_schematic_block_passes(tmp_path):
+    (tmp_path / "run.log").write_text(CLEAN_LOG)
+    (tmp_path / "run.sp").write_text(
+        "* run\n* @m.xdut.xcore.xm5 in a comment is no probe\n"
+        "let gm = @m.xdut.xm2a.msky130_fd_pr__pfet_01v8[gm]\n")
+    result = run_guard(tmp_path)
+    assert result.returncode == 0, result.stderr

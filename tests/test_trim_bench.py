@@ -111,3 +111,16 @@ def test_package_constant_read_once():
         trim.package_constant(text, "TRIM_TEMP_C")
     with pytest.raises(trim.BenchError):
         trim.package_constant(text + text, "TRIM_N0")
+
+
+def test_deck_seeding_a_missing_net_fails(tmp_path):
+    (tmp_path / ".spiceinit").write_text(trim.SPICE_INIT)
+    deck = "\n".join([
+        "* seed of a net that the netlist lacks",
+        "V1 a 0 1",
+        "R1 a b 1k",
+        "R2 b 0 1k",
+        ".nodeset v(xdut.xcore.xamp.tail)=1.35",
+        ".control", "op", 'echo "b_v = $&v(b)"', ".endc", ".end", ""])
+    with pytest.raises(trim.BenchError, match="non-existent node"):
+        trim.run_deck(tmp_path, "missing_net", deck)
