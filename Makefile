@@ -1,11 +1,15 @@
 # Elkwood-AFE build and checks
 PYTHON ?= python3
 CONFIG := signoff/afe.toml
+CORE_CONFIG := signoff/afe_core.toml
 CORNER ?= tt
+PYTHON_EXE ?= /opt/eda/bin/python3
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps charts sizing plots cap_array channel sim test pytest signoff clean
+.PHONY: all deps charts sizing plots cap_array wire_loads layout layout_plot channel sim noise_schematic test pytest signoff clean
 
-all: charts sizing
+all: charts sizing layout
 
 # Install the Python packages the scripts import
 deps:
@@ -30,21 +34,45 @@ plots: charts
 cap_array:
 	$(PYTHON) cells/gen_cap_array.py
 
+# Write the wire estimates of the blocks that stay schematic
+wire_loads:
+	$(PYTHON) cells/wire_loads.py
+
+# Draw the core. Magic can exit 0 after a script error, so a fresh GDS must appear.
+layout:
+	@mkdir -p build/layout
+	@rm -f build/layout/afe_core.gds
+	@echo "layout: drawing the core with Magic"
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/afe_core.tcl </dev/null \
+	    >build/layout/magic.log 2>&1 || { tail -n 20 build/layout/magic.log; exit 1; }
+	@test -s build/layout/afe_core.gds || { tail -n 20 build/layout/magic.log; \
+	    echo "layout: Magic wrote no GDS"; exit 1; }
+	@echo "layout: wrote build/layout/afe_core.gds"
+
 # Run the whole channel at one corner and print its gain
-channel: deps
+channel: deps layout
 	signoff sim $(CONFIG) channel --corner $(CORNER)
 
 # Run any bench at one corner: make sim BENCH=ac CORNER=ss_cold
-sim: deps
+sim: deps layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Noise of the schematic core at every corner, beside the extracted figure of signoff run
+noise_schematic: deps
+	signoff sim $(CONFIG) noise --schematic --out build/signoff/noise_schematic
+
+# Redraw the committed layout picture
+layout_plot: layout
+	$(PYTHON_EXE) layout/plot_layout.py
 
 pytest: charts
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
+	signoff run $(CORE_CONFIG)
 	signoff run $(CONFIG)
 
-test: pytest signoff
+test: pytest signoff noise_schematic
 	@echo "pending rows:"; cat signoff/pending
 
 clean:

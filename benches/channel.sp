@@ -1,6 +1,5 @@
 * Channel transient gain at 100 Hz
 .include cells/afe_channel.sp
-.include cells/afe_core.sp
 .include cells/bias_gen.sp
 
 .include benches/channel_supplies.sp

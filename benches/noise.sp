@@ -1,6 +1,5 @@
 Input-referred noise of the channel
 .include cells/afe_channel.sp
-.include cells/afe_core.sp
 .include cells/bias_gen.sp
 
 .include benches/channel_supplies.sp

@@ -1,4 +1,5 @@
 Op-amp open loop with a DC feedback path
+.include cells/opamp.sp
 .option sparse
 
 * Supply and bias
@@ -13,7 +14,7 @@ Vin inp vcm dc 0 ac 1
 Lfb out inn 1e12
 Cfb inn vcm 1
 
-Xdut vdda 0 inp inn out ibias opamp
+Xdut vdda 0 inp inn out ibias tail o1 mir opamp
 Cload out 0 2p
 
 .control

@@ -1,4 +1,5 @@
 Op-amp unity-gain loop through a double-injection probe
+.include cells/opamp.sp
 .option sparse
 
 * Supply and bias
@@ -9,7 +10,7 @@ Vcm inp 0 0.35
 * Follower, probe between out and inn
 Vprobe out inn dc 0 ac 1
 Iprobe 0 inn dc 0 ac 0
-Xdut vdda 0 inp inn out ibias opamp
+Xdut vdda 0 inp inn out ibias tail o1 mir opamp
 Cload out 0 2p
 
 .control

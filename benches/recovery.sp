@@ -1,6 +1,5 @@
 Recovery of the channel from an electrode step
 .include cells/afe_channel.sp
-.include cells/afe_core.sp
 .include cells/bias_gen.sp
 
 .include benches/channel_supplies.sp

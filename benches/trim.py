@@ -19,7 +19,7 @@ from op_guard import OperatingPointError, check_log as check_operating_point  # 
 ROOT = Path(__file__).resolve().parent.parent
 TRIM_PACKAGE = ROOT / "model" / "trim_pkg.sv"
 TRIM_CALCULATOR = ROOT / "model" / "trim_calc.sv"
-PARENT_CELLS = ["cells/afe_channel.sp", "cells/afe_core.sp", "cells/bias_gen.sp"]
+PARENT_CELLS = ["cells/afe_channel.sp", "cells/bias_gen.sp"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 

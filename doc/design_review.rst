@@ -233,3 +233,173 @@ conductance of 0.32 pS at ff and 70 C; no gate current in the pfet model; the
 operating-point method at ff and 70 C and at ss and 0 C; the noise sum with
 the larger effective input capacitance (4.6 uVrms by hand); the 4.5% test
 limit, which rejects no good die; the tail headroom at ss, 0 C and 1.62 V.
+
+Review of the drawn-core and model plan
+---------------------------------------
+
+The plan's sections on the drawn core and the model were reviewed before
+design by a reviewer who had no part in them. R6-4 and R6-5 belong to the
+model, which is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R6-1
+     - Node sets of ``xdut.xcore.xres_p.n1`` and the op-amp's inner nets
+       vanish in the flat extracted core, and ngspice only warns, so the
+       cold operating point starts unseeded.
+     - false result
+     - The seeded and probed nets are nets of ``afe_core`` (``inp``,
+       ``inn``, ``tail``, ``o1``, ``mir``), labelled on metal in the layout's
+       top cell, and the middle nodes are its ports ``mid_p`` and ``mid_n``.
+       ``benches/op_guard.py`` fails a run on "non-existent node" and on a
+       missing hierarchical vector, and the trim bench runs the same check.
+     - Exists: every row on the extracted core at ss_cold;
+       ``tests/test_op_guard.py`` feeds the check logs with each warning;
+       ``tests/test_trim_bench.py`` runs a deck that seeds a missing net.
+   * - R6-2
+     - A strap across the interleaved array nets about one plate (0.12 dB),
+       so a coupling slip cannot move the gain row.
+     - false result
+     - The planted layout fault is a diffusion slip, sized on Magic's
+       extraction: each pseudo-resistor stage gives its shared middle
+       diffusion to the far node, so the input node sits on both end
+       diffusions. LVS still matches, and the high-pass corner at ff and
+       70 C rises from 0.276 Hz to 1.22 Hz (noise 6.10 uVrms).
+     - Exists: the ``pseudo_res_end_diffusions`` fault, caught by
+       ``high_pass_corner`` on the extracted core.
+   * - R6-3
+     - The Cf fault edited only the netlist generator, so the extracted core
+       kept one Cf unit and the fault went blind.
+     - false result
+     - ``cells/gen_cap_array.py`` holds the array's map, the netlist and the
+       layout are both drawn from it, and the fault's build redraws the
+       layout.
+     - Exists: the ``feedback_cap_two_units`` fault, caught by
+       ``gain_100hz`` on the extracted core.
+   * - R6-4
+     - The trim-bus fault moves no figure of the model.
+     - blocks a row
+     - Not built yet. It comes with the model.
+     - Later: listed under ``afe_model``.
+   * - R6-5
+     - The model reads the process spread away from the trim point.
+     - false result
+     - Not built yet. It comes with the model.
+     - Later: listed under ``afe_model``.
+
+Repairs from the review of the first landing
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R5-1
+     - The blocks that stay schematic (``bias_core``, ``servo_amp``,
+       ``trim_dac``, ``cm_bias``) carried no estimated wire loads.
+     - risks a row
+     - Every net but the supplies gets 1 fF plus 0.5 fF for each device
+       terminal on it, written by ``cells/wire_loads.py``. The servo margin
+       moved from 75.7 to 74.7 degrees (ff_hot) and the start-up from 24.1
+       to 24.4 us (ss_cold).
+     - Exists: ``tests/test_wire_loads.py`` holds every block to the rule;
+       every row in ``signoff run``.
+   * - R5-2
+     - The sizing script took the pair's capacitance as 4.2 pF, while the
+       channel implied about 15 pF.
+     - costs margin
+     - See the sizing notes in ``doc/design_notes.rst``.
+     - See ``tests/test_sizing.py``.
+   * - R5-3
+     - The noise stretch is missed, and the drawn core adds capacitance on
+       ``inp`` and ``inn``.
+     - costs margin
+     - ``inp`` and ``inn`` run about 20 um from the array to the pair. The
+       extracted noise is reported beside the schematic's in the README.
+     - Exists: ``noise`` on the extracted core in ``signoff run``, and
+       ``make noise_schematic`` on the schematic.
+
+Review of the drawn-core changes
+--------------------------------
+
+The changes of the first drawing (``doc/plan_changes.rst``, "Drawn core")
+were reviewed before the core was assembled, by a reviewer who had no part in
+them and who read only the specification, the plan and those changes. It
+worked cases by hand and with small decks of single kit devices, and ran no
+Magic, DRC, LVS or project bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R7-1
+     - ``mid_p`` and ``mid_n`` are ports of the core, so inside the channel
+       ngspice knows them by the channel's net name, and a seed of
+       ``xdut.xcore.mid_p`` is dropped.
+     - blocks a row
+     - The channel benches seed ``xdut.mid_p`` and ``xdut.mid_n``, and the
+       core-alone bench seeds its own nets ``mid_p`` and ``mid_n``. Inner
+       nets stay ``xdut.xcore.NET``.
+     - Exists: every bench runs ``op_guard.py``, which fails on the
+       warning, at every corner on the extracted core.
+   * - R7-2
+     - A meas of a device parameter that does not exist reads 0 with no
+       message, and extraction renames the core's devices.
+     - false result
+     - ``op_guard.py`` fails a deck that takes a device parameter from
+       inside the core, and a log with "no such vector".
+     - Exists: ``tests/test_op_guard.py``.
+   * - R7-3
+     - The bottom plate spans the unit's whole width, so a 12.5 um
+       horizontal pitch breaks capm.11 and capm.2b.
+     - blocks a row
+     - Horizontal pitch 13.1 um, vertical 12.5 um.
+     - Exists: DRC of the core in ``signoff/afe_core.toml``.
+   * - R7-4
+     - ``fb`` leaving the centre Cf unit beside top plates would take the
+       whole 5 fF budget.
+     - costs margin
+     - ``fb`` and ``vcm`` run on metal2 tracks under rows of dummies. The
+       wiring's own ``fb`` to ``inn`` coupling is 0.34 fF above that of a
+       Cin unit, whose own top-to-bottom term Magic reports as 9.8 fF.
+     - Exists: the extracted ``gain_100hz``, 33.90 dB at tt against 33.95
+       dB on the schematic.
+   * - R7-5
+     - The generator joins MIM plates only within a column, so a 17 x 2
+       Cc wired through one column is 17 units.
+     - blocks a row
+     - The columns are joined with metal4 bars.
+     - Exists: LVS of the core.
+   * - R7-6
+     - ``port make`` on the probed nets gives the core 15 ports, and a
+       label text used twice can merge nets.
+     - risks a row
+     - Only the ten ports are ports. The probed nets get plain labels, each
+       text once, and the pseudo-resistor block carries no labels.
+     - Exists: LVS of the core, whose extracted netlist has exactly the ten
+       ports.
+   * - R7-7
+     - ``fb``'s pin by the pseudo-resistor would leave the join with
+       ``out`` to run over the pair or the array at the channel's level.
+     - product failure
+     - ``fb`` runs along the bottom edge to a pin 2.5 um from ``out``'s.
+       The datasheet says to leave ``mid_p`` and ``mid_n`` open.
+     - Exists: the layout script places both pins. The datasheet is
+       pending.

@@ -1,0 +1,207 @@
+# Elkwood-AFE core layout
+#
+# Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/afe_core.tcl
+# Coordinates are internal units of 5 nm.
+
+# Paint one rectangle
+proc core_paint {layer x1 y1 x2 y2} {
+    box values $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# Paint a wire of the given width along a horizontal or vertical run
+proc core_run {layer width x1 y1 x2 y2} {
+    set half [expr {$width / 2}]
+    core_paint $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# Drop a via2 centred on x y, with its metal2 and metal3 pads
+proc core_via2 {x y} {
+    core_paint metal2 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
+    core_paint metal3 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
+    core_paint via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+}
+
+# Place a block with its origin at x y, flipped top to bottom on request
+proc core_place {cell instance x y {flip ""}} {
+    load afe_core
+    select top cell
+    edit
+    box values 0 0 0 0
+    if {$flip eq "flip"} {
+        getcell $cell v child 0 0 parent $x $y
+    } else {
+        getcell $cell child 0 0 parent $x $y
+    }
+    identify $instance
+    select clear
+}
+
+# A block's pin rectangle in the top cell's coordinates
+proc core_pin {pins name x y {flip ""}} {
+    lassign [dict get $pins $name] layer x1 y1 x2 y2
+    if {$flip eq "flip"} {
+        return [list $layer [expr {$x + $x1}] [expr {$y - $y2}] [expr {$x + $x2}] [expr {$y - $y1}]]
+    }
+    return [list $layer [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+}
+
+# Centre of a pin rectangle
+proc core_centre {rect} {
+    lassign $rect layer x1 y1 x2 y2
+    return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
+}
+
+# Label a net on a copy of its metal; ports also become pins of the cell
+proc core_label {name rect {kind net}} {
+    lassign $rect layer x1 y1 x2 y2
+    core_paint $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    if {$kind eq "port"} {
+        port make
+    }
+}
+
+if {[catch {
+    foreach block {opamp cap_array pseudo_res} {
+        source layout/$block.tcl
+    }
+    puts "layout: drawing the blocks"
+    set amp [draw_opamp]
+    set caps [draw_cap_array]
+    set res [draw_pseudo_res]
+
+    load afe_core
+    select top cell
+    edit
+    snap internal
+    set width 80
+
+    # Floorplan: array at the origin, pseudo-resistors in the gap, op-amp to the right.
+    # The inverting element sits above the array's inn and fb pins, the other one
+    # flipped below its inp and vcm pins, so each joins its pins without a crossing.
+    set caps_x 0
+    set caps_y 0
+    set res_x 34420
+    set res_n_y 17890
+    set res_p_y 15790
+    set amp_x 37600
+    set amp_y 6000
+    core_place cap_block xcaps $caps_x $caps_y
+    core_place pres_block xres_n $res_x $res_n_y
+    core_place pres_block xres_p $res_x $res_p_y flip
+    core_place opamp_block xamp $amp_x $amp_y
+    load afe_core
+    select top cell
+    edit
+
+    # Pins of the placed blocks
+    foreach name {inp inn fb vcm in_p in_n vss} {
+        set cap_pin($name) [core_pin $caps $name $caps_x $caps_y]
+    }
+    foreach name {a b m} {
+        set res_n_pin($name) [core_pin $res $name $res_x $res_n_y]
+        set res_p_pin($name) [core_pin $res $name $res_x $res_p_y flip]
+    }
+    foreach name {inp inn out ibias vdd vss tail o1 mir} {
+        set amp_pin($name) [core_pin $amp $name $amp_x $amp_y]
+    }
+
+    # Array to the inverting element: inn up to a, fb up to b
+    lassign [core_centre $cap_pin(inn)] inn_x inn_y
+    lassign [core_centre $res_n_pin(a)] a_x a_y
+    core_run metal2 $width $inn_x $inn_y $a_x $inn_y
+    core_run metal2 $width $a_x $inn_y $a_x $a_y
+    lassign [core_centre $cap_pin(fb)] fb_x fb_y
+    lassign [core_centre $res_n_pin(b)] b_x b_y
+    core_run metal2 $width $fb_x $fb_y $b_x $fb_y
+    core_run metal2 $width $b_x $fb_y $b_x $b_y
+
+    # Array to the other element: inp down to a, vcm down to b
+    lassign [core_centre $cap_pin(inp)] inp_x inp_y
+    lassign [core_centre $res_p_pin(a)] pa_x pa_y
+    core_run metal2 $width $inp_x $inp_y $pa_x $inp_y
+    core_run metal2 $width $pa_x $inp_y $pa_x $pa_y
+    lassign [core_centre $cap_pin(vcm)] vcm_x vcm_y
+    lassign [core_centre $res_p_pin(b)] pb_x pb_y
+    core_run metal2 $width $vcm_x $vcm_y $pb_x $vcm_y
+    core_run metal2 $width $pb_x $vcm_y $pb_x $pb_y
+
+    # Inputs to the pair on metal3, each dropping to its metal2 pin at the op-amp's edge.
+    # inn crosses fb and inp crosses vcm once each, at right angles.
+    lassign [core_centre $amp_pin(inn)] amp_inn_x amp_inn_y
+    lassign [core_centre $amp_pin(inp)] amp_inp_x amp_inp_y
+    set inn_jog_x [expr {$amp_x - 600}]
+    set inp_jog_x [expr {$amp_x - 300}]
+    set inn_run_y [expr {$inn_y + 250}]
+    set inp_run_y [expr {$inp_y - 250}]
+    core_via2 $a_x $inn_run_y
+    core_run metal3 $width $a_x $inn_run_y $inn_jog_x $inn_run_y
+    core_run metal3 $width $inn_jog_x $inn_run_y $inn_jog_x $amp_inn_y
+    core_via2 $inn_jog_x $amp_inn_y
+    core_run metal2 $width $inn_jog_x $amp_inn_y $amp_inn_x $amp_inn_y
+    core_via2 $pa_x $inp_run_y
+    core_run metal3 $width $pa_x $inp_run_y $inp_jog_x $inp_run_y
+    core_run metal3 $width $inp_jog_x $inp_run_y $inp_jog_x $amp_inp_y
+    core_via2 $inp_jog_x $amp_inp_y
+    core_run metal2 $width $inp_jog_x $amp_inp_y $amp_inp_x $amp_inp_y
+
+    # Substrate and dummy ground along the bottom edge, up the right edge to the op-amp
+    lassign $cap_pin(vss) layer vss_x1 vss_y1 vss_x2 vss_y2
+    lassign $amp_pin(vss) layer amp_vss_x1 amp_vss_y1 amp_vss_x2 amp_vss_y2
+    set right_x [expr {$amp_vss_x2 + 300}]
+    set ground_y 100
+    core_run metal3 200 [expr {($vss_x1 + $vss_x2) / 2}] $ground_y $right_x $ground_y
+    core_run metal3 200 $right_x $ground_y $right_x [expr {($amp_vss_y1 + $amp_vss_y2) / 2}]
+    core_run metal2 $width $amp_vss_x1 [expr {($amp_vss_y1 + $amp_vss_y2) / 2}] \
+        $right_x [expr {($amp_vss_y1 + $amp_vss_y2) / 2}]
+    core_via2 $right_x [expr {($amp_vss_y1 + $amp_vss_y2) / 2}]
+
+    # Feedback side down the gap and along the bottom, to leave beside out
+    lassign [core_centre $amp_pin(out)] out_x out_y
+    set fb_down_x 36860
+    set port_y 550
+    core_run metal2 $width $b_x $fb_y $fb_down_x $fb_y
+    core_run metal2 $width $fb_down_x $fb_y $fb_down_x $port_y
+    core_run metal2 $width $fb_down_x $port_y [expr {$out_x - 500}] $port_y
+
+    # Common-mode level down the gap to its port
+    set vcm_down_x 36600
+    core_run metal2 $width $pb_x $vcm_y $vcm_down_x $vcm_y
+    core_run metal2 $width $vcm_down_x $vcm_y $vcm_down_x $port_y
+
+    # Output down to its port beside fb
+    core_run metal3 $width $out_x $out_y $out_x $port_y
+
+    # Ports, in the schematic's order
+    set half [expr {$width / 2}]
+    core_label vdda $amp_pin(vdd) port
+    core_label vss $cap_pin(vss) port
+    core_label in_p $cap_pin(in_p) port
+    core_label in_n $cap_pin(in_n) port
+    core_label vcm [list metal2 [expr {$vcm_down_x - $half}] [expr {$port_y - $half}] \
+        [expr {$vcm_down_x + $half}] [expr {$port_y + $half}]] port
+    core_label ibias $amp_pin(ibias) port
+    core_label out [list metal3 [expr {$out_x - $half}] [expr {$port_y - $half}] \
+        [expr {$out_x + $half}] [expr {$port_y + $half}]] port
+    core_label fb [list metal2 [expr {$out_x - 500 - $half}] [expr {$port_y - $half}] \
+        [expr {$out_x - 500 + $half}] [expr {$port_y + $half}]] port
+    core_label mid_p $res_p_pin(m) port
+    core_label mid_n $res_n_pin(m) port
+
+    # Nets that benches seed or probe, by name only
+    core_label inp $amp_pin(inp)
+    core_label inn $amp_pin(inn)
+    core_label tail $amp_pin(tail)
+    core_label o1 $amp_pin(o1)
+    core_label mir $amp_pin(mir)
+
+    select clear
+    puts "layout: writing build/layout/afe_core.gds"
+    gds write build/layout/afe_core.gds
+} message]} {
+    puts stderr "layout: error: $message"
+    exit 1
+}
+quit -noprompt
