@@ -2,7 +2,7 @@
 .subckt opamp vdd vss inp inn out ibias tail o1 mir
 
 * Input pair, n-well on the common source
-XM1a mir inn tail tail sky130_fd_pr__pfet_01v8 w=79 l=4 ad=22.91 as=22.91 pd=158.58 ps=158.58 $ size_opamp.py: 4 x 79/4, gm/ID 17.4, Cp 4.2 pF within 5% of the noise optimum
+XM1a mir inn tail tail sky130_fd_pr__pfet_01v8 w=79 l=4 ad=22.91 as=22.91 pd=158.58 ps=158.58 $ size_opamp.py: 4 x 79/4, gm/ID 17.4, Cp 4.27 pF (input_cap bench 4.25 pF), noise within 5% of its optimum
 XM1b mir inn tail tail sky130_fd_pr__pfet_01v8 w=79 l=4 ad=22.91 as=22.91 pd=158.58 ps=158.58 $ L = 4 keeps VA near 75 V
 XM1c mir inn tail tail sky130_fd_pr__pfet_01v8 w=79 l=4 ad=22.91 as=22.91 pd=158.58 ps=158.58
 XM1d mir inn tail tail sky130_fd_pr__pfet_01v8 w=79 l=4 ad=22.91 as=22.91 pd=158.58 ps=158.58

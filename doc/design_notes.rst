@@ -40,12 +40,31 @@ output. The load was changed to two 31 um by 20 um devices in series per
 side, whose diode voltage matches the second stage's VGS, and the channel
 now gives 75.2 dB worst of 20 samples at ff_hot (``trim``).
 
-The sizing script takes the pair's gate capacitance from the chart's Cgg, 4.2 pF
-per side. In the channel, the output moved 125 times the op-amp's input
-error (``trim``, tt, 1 V common-mode input), which implies an effective
-capacitance of about 15 pF on each input node. That figure is derived, not
-measured on the node, and the script still uses 4.2 pF. The noise rows are
-judged on the simulated channel, so the script's noise split is an estimate.
+Pair capacitance and the noise gain
+-----------------------------------
+
+The channel's noise gain is (Cin + Cf + Cp) / Cin, where Cp is the
+capacitance that the op-amp adds to an input node while the pair's own noise
+drives the loop. The ``input_cap`` bench measures it. It drives a small
+current at 10 Hz from the tail to one pair drain at a time, and takes
+Cp = Cf x vout / (v(inn) - v(inp)) - Cin - Cf, with Cin and Cf read from one
+MIM unit at the corner. Cp is 4.25 pF at tt, 4.36 pF at ss_cold and 4.18 pF
+at ff_hot on the schematic, and 4.34 pF at tt on the extracted core
+(``signoff sim ... input_cap``).
+
+The sizing script first took Cp as the chart's Cgg times W. An earlier note
+inferred about 15 pF from a common-mode run, and the measurement does not
+bear that out. The script now takes Cp from the charts as Cgs + Cgb + M x Cgd,
+overlap included. Cgs and Cgb end on the tail, which carries each half's own
+noise, so each counts once. The loop holds M1's drain still, so M1's Cgd
+counts once. M2's drain ``o1`` moves by -vout/A2, which takes 1/(beta A2),
+about 0.37, off M2's Cgd. The script gives 4.27 pF, within 0.4% of the bench.
+With it the script predicts 3.75 uVrms of op-amp noise at the input at tt
+(1 Hz to 1 kHz), and the noise bench's .noise part reads 4.11 uVrms, of which
+the op-amp gives 3.88 uVrms and the VCM reference 1.35 uVrms through Cf
+(per-device .noise run, schematic). ``tests/test_sizing.py`` runs the noise
+bench and holds the prediction within 15% of it. The pair's size is marginal
+in the script: the next width down misses the 5% noise window by 0.03%.
 
 Operating point at 0 C
 ----------------------

@@ -320,8 +320,13 @@ Repairs from the review of the first landing
      - The sizing script took the pair's capacitance as 4.2 pF, while the
        channel implied about 15 pF.
      - costs margin
-     - See the sizing notes in ``doc/design_notes.rst``.
-     - See ``tests/test_sizing.py``.
+     - The ``input_cap`` bench measures Cp in the channel: 4.25 pF at tt on
+       the schematic, 4.34 pF on the extracted core. The script takes
+       Cgs + Cgb + M x Cgd from the charts, with each Miller factor from the
+       loop's equations, and gives 4.27 pF. The 15 pF estimate was wrong.
+     - Exists: ``tests/test_sizing.py`` runs the noise bench at tt and holds
+       the script's prediction (3.75 uVrms) within 15% of its .noise part
+       (4.11 uVrms).
    * - R5-3
      - The noise stretch is missed, and the drawn core adds capacitance on
        ``inp`` and ``inn``.

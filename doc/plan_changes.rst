@@ -76,7 +76,8 @@ corner. The sizing script chooses it that way.
 In the channel the output moved 125 times the op-amp's input error, so the
 effective noise gain (Cin + Cf + Cp) / Cf is about 125, which implies about
 15 pF on each input node against the 4.2 pF that the sizing script takes
-from the chart's Cgg. This is derived from that ratio, not measured on the node.
+from the chart's Cgg. That figure was derived from the ratio and is wrong:
+the ``input_cap`` bench measures 4.25 pF at tt (``doc/design_notes.rst``).
 
 Operating point
 ---------------

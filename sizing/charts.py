@@ -25,7 +25,11 @@ VGS_MAX = 1.8
 # gm/ID targets of the flicker runs
 FLICKER_GM_ID = [6, 10, 14, 17, 20, 24]
 
-COLUMNS = ["l_um", "vgs", "id_per_w", "gm_id", "gm_gds", "cgg_per_w"]
+# cgg is BSIM4's intrinsic figure. cgs, cgd and cgb are the gate's capacitances to each
+# terminal as a bench sees them, overlap included, so their sum is about 1% above cgg.
+COLUMNS = ["l_um", "vgs", "id_per_w", "gm_id", "gm_gds", "cgg_per_w",
+           "cgs_per_w", "cgd_per_w", "cgb_per_w"]
+SWEEP_QUANTITIES = ["id", "gm", "gds", "cgg", "cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo"]
 
 # Mirror-load candidates: diode-connected nfet_01v8 stacks at the pair current
 STACK_CURRENT = 2.5e-6
@@ -112,8 +116,7 @@ def sweep_deck(device, data_file):
     saves = []
     for index, length in enumerate(LENGTHS_UM):
         lines += instance_lines(device, index, length, "g")
-        saves += [f"{device_name(device, index)}[{quantity}]"
-                  for quantity in ["id", "gm", "gds", "cgg"]]
+        saves += [f"{device_name(device, index)}[{quantity}]" for quantity in SWEEP_QUANTITIES]
     lines += [
         ".control",
         "save " + " ".join(saves),
@@ -127,22 +130,42 @@ def sweep_deck(device, data_file):
     return "\n".join(lines) + "\n"
 
 
+def gate_capacitances(values):
+    """Gate-to-source, drain and bulk capacitance from BSIM4's operating-point values.
+
+    BSIM4 reports cgs, cgd and cgb as dQg/dV of that terminal, negative for a positive
+    capacitance and without the overlap, which it reports apart as cgso, cgdo and cgbo.
+    """
+    return [-values["cgs"] + values["cgso"], -values["cgd"] + values["cgdo"],
+            -values["cgb"] + values["cgbo"]]
+
+
 def read_sweep(path):
+    count = len(SWEEP_QUANTITIES)
     table = np.loadtxt(path, skiprows=1)
-    if table.ndim != 2 or table.shape[1] != 1 + 4 * len(LENGTHS_UM):
+    if table.ndim != 2 or table.shape[1] != 1 + count * len(LENGTHS_UM):
         raise ChartError(f"unexpected sweep table shape {table.shape} in {path}")
     vgs = np.abs(table[:, 0])
     rows = []
     for index, length in enumerate(LENGTHS_UM):
-        block = table[:, 1 + 4 * index: 5 + 4 * index]
-        drain = np.abs(block[:, 0])
-        gm = np.abs(block[:, 1])
-        gds = np.abs(block[:, 2])
-        cgg = np.abs(block[:, 3])
+        block = table[:, 1 + count * index: 1 + count * (index + 1)]
+        values = dict(zip(SWEEP_QUANTITIES, block.T))
+        drain = np.abs(values["id"])
+        gm = np.abs(values["gm"])
+        gds = np.abs(values["gds"])
+        cgg = np.abs(values["cgg"])
+        gate = gate_capacitances(values)
+
+        # Check the signs by charge conservation. cgb itself dips below zero near VGS = 1.7 V.
+        overlap = values["cgso"] + values["cgdo"] + values["cgbo"]
+        if not np.allclose(sum(gate), cgg + overlap, rtol=1e-3, atol=1e-18):
+            raise ChartError(f"cgs + cgd + cgb differs from cgg at L = {length} um in {path}")
+
         valid = (drain > 1e-13) & (gds > 0)
         for k in np.flatnonzero(valid):
             rows.append([length, round(vgs[k], 4), drain[k] / WIDTH_UM, gm[k] / drain[k],
-                         gm[k] / gds[k], cgg[k] / WIDTH_UM])
+                         gm[k] / gds[k], cgg[k] / WIDTH_UM]
+                        + [part[k] / WIDTH_UM for part in gate])
     return rows
 
 

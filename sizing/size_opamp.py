@@ -10,7 +10,8 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 CHART_DIR = ROOT / "build" / "charts"
-CHART_COLUMNS = ["l_um", "vgs", "id_per_w", "gm_id", "gm_gds", "cgg_per_w"]
+CHART_COLUMNS = ["l_um", "vgs", "id_per_w", "gm_id", "gm_gds", "cgg_per_w",
+                 "cgs_per_w", "cgd_per_w", "cgb_per_w"]
 FLICKER_COLUMNS = ["device", "l_um", "gm_id", "vgs", "k_flicker_v2um2"]
 STACK_COLUMNS = ["w_um", "l_um", "stack", "vgs", "gm", "cgg", "sid_1hz", "i_noise_rms"]
 
@@ -42,6 +43,9 @@ NOISE_TEMP = 343.15
 PAIR_FLICKER_BUDGET = 2.8e-6
 LOAD_FLICKER_BUDGET = 1.2e-6
 THERMAL_BUDGET = 1.2e-6
+
+# The flicker and load-stack noise are charted at tt and 27 C only
+CHART_TEMP = 300.15
 
 # Load stack limits. The mirror's VGS must sit within 0.05 V of M6's, so that mir and o1 give
 # both pair halves the same VSD and their output conductances cancel in common mode. A 0.29 V
@@ -143,7 +147,8 @@ def point_at_density(chart, length_um, id_per_w):
         raise ChartError(f"ID/W = {id_per_w:.3g} A/um is off the chart at L = {length_um} um")
     x = np.log(density)
     return {name: float(np.interp(math.log(id_per_w), x, part[name]))
-            for name in ["vgs", "gm_id", "gm_gds", "cgg_per_w"]}
+            for name in ["vgs", "gm_id", "gm_gds", "cgg_per_w", "cgs_per_w", "cgd_per_w",
+                         "cgb_per_w"]}
 
 
 def density_for_gm_id(chart, length_um, gm_id):
@@ -188,6 +193,31 @@ def noise_gain(c_in, c_f, c_p):
 
 def optimum_pair_capacitance(c_in, c_f):
     return c_in + c_f
+
+
+def pair_capacitance(point, width_um, miller=1.0):
+    """Capacitance of the pair on an input node, as the noise gain sees it.
+
+    Cgs and Cgb both end on the tail (the pair's well), and a half's own noise appears
+    across them while the other gate stands still, so each counts once. miller is the sum
+    of the factors on M1's and M2's Cgd, which are the same size (miller_factors).
+    """
+    return (point["cgs_per_w"] + point["cgb_per_w"] + miller * point["cgd_per_w"]) * width_um
+
+
+def miller_factors(gm_pair, gm_load, beta, open_loop, second_gain):
+    """Factors on the Cgd of M1 (inverting input) and M2 in the channel's noise gain.
+
+    The loop leaves the first stage to deliver only gm1 vout / A, half of it through M1, so
+    M1's drain, the mirror diode, moves by gm1 vout / (2 gm3 A) while its gate moves by
+    beta vout, and M1's Cgd counts 1 - gm1 / (2 gm3 beta A) times. Under the pair's own
+    noise M2's gate stands nearly still while its drain o1 moves by -vout / A2, so M2's Cgd
+    pulls the non-inverting input along and counts -1 / (beta A2) times. A and A2 are taken
+    at one frequency, and the real parts are returned.
+    """
+    inverting = 1 - gm_pair / (2 * gm_load * beta * open_loop)
+    non_inverting = -1 / (beta * second_gain)
+    return float(np.real(inverting)), float(np.real(non_inverting))
 
 
 def flicker_rms(k_flicker, area_um2, f_low, f_high):
@@ -256,6 +286,13 @@ def miller_response(omega, gm_pair, gm_second, c_c, c_first, c_load, r_zero=0.0,
             * (1 + s / (2 * mirror_pole)) / (1 + s / mirror_pole))
 
 
+def second_stage_gain(omega, gm_second, g_out, c_c, c_load, r_zero):
+    """-vout / v(o1) of the Miller stage, with Cc in series with Rz."""
+    s = 1j * np.asarray(omega, dtype=float)
+    coupling = 1 / (r_zero + 1 / (s * c_c))
+    return (gm_second - coupling) / (g_out + s * c_load + coupling)
+
+
 def unity_crossing(beta, gm_pair, gm_second, c_c, c_first, c_load, r_zero, mirror_pole, gain):
     """Frequency grid, loop gain and the index where |beta A| first falls below 1."""
     omega = np.geomspace(gm_pair / c_c * 1e-5, 1e3 * gm_pair / c_c, 6000)
@@ -303,7 +340,7 @@ def res_high_po_length(resistance, width_um=0.35):
 
 # Sizing steps
 
-def size_pair(chart, flicker):
+def size_pair(chart, flicker, miller=1.0):
     """Smallest gate area within 5% of the lowest pair noise, over the charted L."""
     best = None
     for length in sorted(chart):
@@ -316,7 +353,7 @@ def size_pair(chart, flicker):
                 point = point_at_density(chart, length, I_PAIR / width)
             except ChartError:
                 continue
-            c_p = point["cgg_per_w"] * width
+            c_p = pair_capacitance(point, width, miller)
             gain = noise_gain(C_IN, C_F, c_p)
             k = flicker_coefficient(flicker, "pfet_01v8", length, point["vgs"])
             gm = point["gm_id"] * I_PAIR
@@ -359,7 +396,7 @@ def size_load(stacks, pair, vgs_second):
     return {"w_um": stacks["w_um"][row], "l_um": stacks["l_um"][row],
             "stack": int(stacks["stack"][row]), "vgs": stacks["vgs"][row],
             "gm": stacks["gm"][row], "cgg": stacks["cgg"][row], "noise": noise,
-            "mirror_pole_hz": mirror}
+            "i_noise_rms": stacks["i_noise_rms"][row], "mirror_pole_hz": mirror}
 
 
 def size_mirror(chart):
@@ -424,42 +461,140 @@ def size_load_and_second_stage(nfet, stacks, pair, c_c, c_load):
     raise ChartError("the load and second-stage sizes do not settle")
 
 
-def main():
-    print("size_opamp: reading charts", flush=True)
-    pfet = read_chart(CHART_DIR / "pfet_01v8.csv")
-    nfet = read_chart(CHART_DIR / "nfet_01v8.csv")
-    flicker = read_flicker(CHART_DIR / "flicker.csv")
-    stacks = read_stacks(CHART_DIR / "nfet_01v8_stacks.csv")
+def size_all(pfet, nfet, flicker, stacks):
+    """Size the op-amp, then resize it with the pair's Miller factor until the pair settles."""
+    miller = 1.0
+    chosen = None
+    for _ in range(5):
+        design = size_around_pair(pfet, nfet, flicker, stacks, miller)
+        pair = design["pair"]
+        if (pair["w_um"], pair["l_um"]) == chosen:
+            return design
+        chosen = (pair["w_um"], pair["l_um"])
+        miller = pair["miller"]
+    raise ChartError("the pair size and its Miller factor do not settle")
+
+
+def size_around_pair(pfet, nfet, flicker, stacks, miller):
+    """Size every device for one pair Miller factor; return the sizes and their figures."""
+    design = {}
 
     # Input pair
-    pair = size_pair(pfet, flicker)
+    pair = size_pair(pfet, flicker, miller)
+    design["pair"] = pair
+
+    # Tail mirror
+    mirror = size_mirror(pfet)
+    design["mirror"] = mirror
+    design["vsd_sat"] = saturation_voltage(mirror["point"]["gm_id"])
+    design["early"] = early_voltage(mirror["point"]["gm_gds"], mirror["point"]["gm_id"])
+
+    # Miller capacitor
+    design["c_c_ideal"] = miller_capacitor(pair["gm"], GBW)
+    design["units"] = max(1, round(design["c_c_ideal"] / MIM_UNIT))
+    c_c = design["units"] * MIM_UNIT
+    design["c_c"] = c_c
+
+    # Second stage and mirror load
+    c_load = C_LOAD + C_F * (C_IN + pair["c_p"]) / (C_F + C_IN + pair["c_p"])
+    load, second = size_load_and_second_stage(nfet, stacks, pair, c_c, c_load)
+    design["load"] = load
+    design["second"] = second
+
+    # Nulling resistor
+    r_zero = nulling_resistor(second["gm"], c_c, ZERO_RATIO * GBW)
+    design["r_zero"] = r_zero
+
+    # Gain and phase margin
+    gds_pair = pair["gm"] / pair["point"]["gm_gds"]
+    # A long stack's output resistance is far above the pair's, so the pair sets gds
+    gds_load = 0.0
+    gds_second = second["gm"] / second["point"]["gm_gds"]
+    gds_source = I_SECOND / design["early"]
+    gain = dc_gain(pair["gm"], gds_pair, gds_load, second["gm"], gds_second, gds_source)
+    design["gain"] = gain
+    mirror_pole = 2 * math.pi * load["mirror_pole_hz"]
+    design["margins"] = []
+    for beta, name, load_c in [(1.0, "unity gain, 2 pF", C_LOAD), (BETA, "in the channel", c_load)]:
+        margin = phase_margin(beta, pair["gm"], second["gm"], c_c, second["c_first"], load_c,
+                              r_zero, mirror_pole, gain)
+        design["margins"].append((name, margin))
+    design["crossing"] = unity_gain_frequency(pair["gm"], second["gm"], c_c, second["c_first"],
+                                              C_LOAD, r_zero, mirror_pole, gain)
+
+    # Gains across the pair's Cgd at the band's centre, both nearly flat over the band
+    omega = 2 * math.pi * math.sqrt(F_LOW * F_HIGH)
+    beta = C_F / (C_IN + C_F + pair["c_p"])
+    open_loop = miller_response(omega, pair["gm"], second["gm"], c_c, second["c_first"], c_load,
+                                r_zero, mirror_pole, gain)
+    second_gain = second_stage_gain(omega, second["gm"], gds_second + gds_source, c_c, c_load,
+                                    r_zero)
+    pair["miller_parts"] = miller_factors(pair["gm"], load["gm"], beta, open_loop, second_gain)
+    pair["miller"] = sum(pair["miller_parts"])
+    pair["c_p"] = pair_capacitance(pair["point"], pair["w_um"], pair["miller"])
+    pair["gain"] = noise_gain(C_IN, C_F, pair["c_p"])
+    return design
+
+
+def channel_noise(design, temperature=CHART_TEMP):
+    """Op-amp noise at the channel input over the band, split into its terms (Vrms).
+
+    The load term is the charted stack noise, 1/f and thermal, so the thermal term is the
+    pair's alone. Flicker and load figures hold at 27 C, the charts' temperature.
+    """
+    pair, load = design["pair"], design["load"]
+    terms = {
+        "pair_flicker": pair_flicker_rms(pair["k"], pair["w_um"] * pair["l_um"], pair["gain"],
+                                         F_LOW, F_HIGH),
+        "pair_thermal": thermal_rms(pair["gm"], 0.0, temperature, GAMMA, F_HIGH - F_LOW,
+                                    pair["gain"]),
+        "load": load_noise_rms(load["i_noise_rms"], pair["gm"], pair["gain"]),
+    }
+    terms["total"] = math.sqrt(sum(value ** 2 for value in terms.values()))
+    return terms
+
+
+def read_charts():
+    return (read_chart(CHART_DIR / "pfet_01v8.csv"), read_chart(CHART_DIR / "nfet_01v8.csv"),
+            read_flicker(CHART_DIR / "flicker.csv"),
+            read_stacks(CHART_DIR / "nfet_01v8_stacks.csv"))
+
+
+def main():
+    print("size_opamp: reading charts", flush=True)
+    design = size_all(*read_charts())
+    pair, mirror, load, second = (design["pair"], design["mirror"], design["load"],
+                                  design["second"])
+    noise = channel_noise(design)
+    c_c, units, r_zero = design["c_c"], design["units"], design["r_zero"]
+
+    # Input pair
     print(f"M1/M2 pfet_01v8  W = {pair['w_um']:.1f} um  L = {pair['l_um']:g} um  "
           f"gm/ID = {pair['point']['gm_id']:.1f}  gm1 = {pair['gm'] * 1e6:.1f} uS  "
           f"VSG(tt) = {pair['point']['vgs']:.3f} V  Cp = {pair['c_p'] * 1e12:.2f} pF "
           f"(optimum {optimum_pair_capacitance(C_IN, C_F) * 1e12:.1f} pF)  "
           f"noise gain = {pair['gain']:.3f}")
-    print(f"  pair flicker = {pair['flicker'] * 1e6:.2f} uVrms (budget "
+    width = pair["w_um"]
+    inverting, non_inverting = pair["miller_parts"]
+    point = pair["point"]
+    print(f"  Cp = Cgs {point['cgs_per_w'] * width * 1e12:.3f} pF "
+          f"+ Cgb {point['cgb_per_w'] * width * 1e12:.3f} pF "
+          f"+ Cgd {point['cgd_per_w'] * width * 1e15:.1f} fF x ({inverting:.3f} on M1 "
+          f"{non_inverting:+.3f} on M2), chart Cgg {point['cgg_per_w'] * width * 1e12:.3f} pF")
+    print(f"  pair flicker = {noise['pair_flicker'] * 1e6:.2f} uVrms (budget "
           f"{PAIR_FLICKER_BUDGET * 1e6:.1f}), K = {pair['k']:.3g} V^2um^2")
 
     # Tail mirror
-    mirror = size_mirror(pfet)
-    vsd_sat = saturation_voltage(mirror["point"]["gm_id"])
-    early = early_voltage(mirror["point"]["gm_gds"], mirror["point"]["gm_id"])
     print(f"M8 pfet_01v8 unit  W = {mirror['w_um']:.1f} um  L = {mirror['l_um']:g} um  "
-          f"gm/ID = {mirror['point']['gm_id']:.1f}  VSD,sat = {vsd_sat:.3f} V  "
-          f"VA = {early:.0f} V  VSG(tt) = {mirror['point']['vgs']:.3f} V")
+          f"gm/ID = {mirror['point']['gm_id']:.1f}  VSD,sat = {design['vsd_sat']:.3f} V  "
+          f"VA = {design['early']:.0f} V  VSG(tt) = {mirror['point']['vgs']:.3f} V")
     print("M5 = 5 x M8 (5 uA), M7 = 4 x M8 (4 uA)")
 
     # Miller capacitor
-    c_c_ideal = miller_capacitor(pair["gm"], GBW)
-    units = max(1, round(c_c_ideal / MIM_UNIT))
-    c_c = units * MIM_UNIT
-    print(f"Cc = gm1/(2 pi GBW) = {c_c_ideal * 1e12:.2f} pF -> {units} MIM units of "
+    print(f"Cc = gm1/(2 pi GBW) = {design['c_c_ideal'] * 1e12:.2f} pF -> {units} MIM units of "
           f"10 um x 10 um = {c_c * 1e12:.2f} pF")
 
     # Second stage and mirror load
-    c_load = C_LOAD + C_F * (C_IN + pair["c_p"]) / (C_F + C_IN + pair["c_p"])
-    load, second = size_load_and_second_stage(nfet, stacks, pair, c_c, c_load)
     print(f"M6 nfet_01v8  W = {second['w_um']:.1f} um  L = {second['l_um']:g} um  "
           f"gm/ID = {second['point']['gm_id']:.1f}  gm6 = {second['gm'] * 1e6:.1f} uS  "
           f"gm6/gm1 = {second['gm'] / pair['gm']:.2f}  VGS(tt) = {second['point']['vgs']:.3f} V  "
@@ -469,35 +604,24 @@ def main():
           f"mirror pole = {load['mirror_pole_hz'] / 1e3:.0f} kHz")
     print(f"  mir sits {(load['vgs'] - second['point']['vgs']) * 1e3:+.0f} mV from o1 "
           f"(at most {LOAD_VGS_MATCH * 1e3:.0f} mV)")
-    print(f"  load noise = {load['noise'] * 1e6:.2f} uVrms, 1/f and thermal (budget "
+    print(f"  load noise = {noise['load'] * 1e6:.2f} uVrms, 1/f and thermal (budget "
           f"{LOAD_FLICKER_BUDGET * 1e6:.1f} for 1/f)")
     thermal = thermal_rms(pair["gm"], load["gm"], NOISE_TEMP, GAMMA, F_HIGH - F_LOW,
                           pair["gain"])
     print(f"  first-stage thermal = {thermal * 1e6:.2f} uVrms at {NOISE_TEMP - 273.15:.0f} C "
           f"(budget {THERMAL_BUDGET * 1e6:.1f})")
-    total = math.sqrt(pair["flicker"] ** 2 + load["noise"] ** 2 + thermal ** 2)
-    print(f"  op-amp total in the channel = {total * 1e6:.2f} uVrms")
+    print(f"  op-amp total in the channel = {noise['total'] * 1e6:.2f} uVrms at "
+          f"{CHART_TEMP - 273.15:.0f} C (pair 1/f, pair thermal "
+          f"{noise['pair_thermal'] * 1e6:.2f}, load)")
 
     # Nulling resistor
-    r_zero = nulling_resistor(second["gm"], c_c, ZERO_RATIO * GBW)
     print(f"Rz = 1/gm6 + 1/(2 pi {ZERO_RATIO:g} GBW Cc) = {r_zero / 1e3:.1f} kOhm")
 
     # Gain and phase margin
-    gds_pair = pair["gm"] / pair["point"]["gm_gds"]
-    # A long stack's output resistance is far above the pair's, so the pair sets gds
-    gds_load = 0.0
-    gds_second = second["gm"] / second["point"]["gm_gds"]
-    gds_source = I_SECOND / early
-    gain = dc_gain(pair["gm"], gds_pair, gds_load, second["gm"], gds_second, gds_source)
-    print(f"A0 = {20 * math.log10(gain):.1f} dB")
-    mirror_pole = 2 * math.pi * load["mirror_pole_hz"]
-    for beta, name, load_c in [(1.0, "unity gain, 2 pF", C_LOAD), (BETA, "in the channel", c_load)]:
-        margin = phase_margin(beta, pair["gm"], second["gm"], c_c, second["c_first"], load_c,
-                              r_zero, mirror_pole, gain)
+    print(f"A0 = {20 * math.log10(design['gain']):.1f} dB")
+    for name, margin in design["margins"]:
         print(f"phase margin ({name}) = {margin:.1f} deg")
-    crossing = unity_gain_frequency(pair["gm"], second["gm"], c_c, second["c_first"], C_LOAD,
-                                    r_zero, mirror_pole, gain)
-    print(f"unity-gain frequency with the mirror doublet = {crossing / 1e3:.0f} kHz")
+    print(f"unity-gain frequency with the mirror doublet = {design['crossing'] / 1e3:.0f} kHz")
 
     # Netlist units
     pair_count, pair_unit = unit_split(pair["w_um"], 100.0)

@@ -15,7 +15,12 @@ sys.path.insert(0, str(ROOT / "sizing"))
 import charts  # noqa: E402
 import size_opamp as sizing  # noqa: E402
 
-CHART_HEADER = "l_um,vgs,id_per_w,gm_id,gm_gds,cgg_per_w\n"
+CHART_HEADER = "l_um,vgs,id_per_w,gm_id,gm_gds,cgg_per_w,cgs_per_w,cgd_per_w,cgb_per_w\n"
+CHART_ROW = "4,1.0,1e-7,15,800,2e-14,1.5e-14,1e-16,5e-15\n"
+
+# The channel's input-referred noise bench, run by the noise test
+NOISE_BENCH = ["signoff", "sim", "signoff/afe.toml", "noise", "--corner", "tt", "--schematic"]
+NOISE_TOLERANCE = 0.15
 
 
 def load_chart_rows(device):
@@ -51,6 +56,58 @@ def direct_operating_point(tmp_path, device, length_um, vgs):
     return values["id"] / width, values["gm"] / values["id"]
 
 
+def direct_gate_capacitances(tmp_path, device, length_um, vgs):
+    """Return the gate's capacitance to source, drain and bulk, from its AC current."""
+    sign = -1 if device.startswith("p") else 1
+    width = 10.0
+    lines = [
+        f"gate capacitances of {device}",
+        charts.model_header(),
+        f"Vgate gate 0 {sign * vgs}",
+        f"Vdrain drain 0 {sign * 0.6}",
+        "Vsource source 0 0",
+        "Vbulk bulk 0 0",
+        f"X1 drain gate source bulk sky130_fd_pr__{device} w={width} l={length_um} "
+        + charts.junctions(width),
+        ".control",
+        "op",
+    ]
+
+    # Drive each terminal alone and read the current it pulls through the gate
+    for terminal in ["source", "drain", "bulk"]:
+        lines += [
+            f"alter V{terminal} ac=1",
+            "ac lin 1 1k 1k",
+            f"let c_{terminal} = imag(i(vgate)) / (2 * pi * 1k)",
+            f"print c_{terminal}",
+            f"alter V{terminal} ac=0",
+        ]
+    lines += [".endc", ".end"]
+    output = charts.run_ngspice("\n".join(lines) + "\n", tmp_path, "gate")
+    values = []
+    for terminal in ["source", "drain", "bulk"]:
+        match = re.search(rf"^c_{terminal}\s*=\s*([-+0-9.eE]+)", output, flags=re.MULTILINE)
+        assert match, f"no c_{terminal} in the ngspice output"
+        values.append(float(match.group(1)) / width)
+    return values
+
+
+def noise_bench_figures(out_dir):
+    """Run the channel noise bench at tt on the schematic and return its printed figures."""
+    try:
+        result = subprocess.run(NOISE_BENCH + ["--out", str(out_dir)], cwd=ROOT,
+                                capture_output=True, text=True, timeout=600)
+    except FileNotFoundError:
+        pytest.fail("signoff is not on the PATH")
+    match = re.search(r"^noise tt: (.*)$", result.stdout, flags=re.MULTILINE)
+    assert match, f"the noise bench printed no 'noise tt:' line\n{result.stdout}{result.stderr}"
+    figures = {}
+    for field in match.group(1).split(", "):
+        name, value = field.split("=")
+        figures[name.strip()] = float(value)
+    return figures
+
+
 # Known device points
 
 @pytest.mark.parametrize("device, length_um, vgs", [
@@ -71,6 +128,14 @@ def test_chart_matches_direct_operating_point(tmp_path, device, length_um, vgs):
     assert chart_density == pytest.approx(density, rel=2e-3)
     assert chart_gm_id == pytest.approx(gm_id, rel=2e-3)
 
+    # Compare the gate capacitances too, which checks the signs taken from BSIM4
+    chart_gate = [table[name][pick[0]] for name in ["cgs_per_w", "cgd_per_w", "cgb_per_w"]]
+    gate = direct_gate_capacitances(tmp_path, device, length_um, vgs)
+    print("chart Cgs, Cgd, Cgb per um = " + ", ".join(f"{value:.4g}" for value in chart_gate)
+          + "; from the gate current " + ", ".join(f"{value:.4g}" for value in gate))
+    for chart_value, value in zip(chart_gate, gate):
+        assert chart_value == pytest.approx(value, rel=2e-3, abs=1e-20)
+
 
 def test_ngspice_failure_raises(tmp_path):
     deck = "broken deck\nX1 a b no_such_subcircuit\n.control\nop\n.endc\n.end\n"
@@ -86,6 +151,29 @@ def test_noise_gain():
 
 def test_optimum_pair_capacitance():
     assert sizing.optimum_pair_capacitance(10e-12, 0.2e-12) == pytest.approx(10.2e-12)
+
+
+def test_pair_capacitance():
+    point = {"cgs_per_w": 10e-15, "cgb_per_w": 3e-15, "cgd_per_w": 0.1e-15}
+    assert sizing.pair_capacitance(point, 100.0) == pytest.approx(1.31e-12)
+    assert sizing.pair_capacitance(point, 100.0, 0.5) == pytest.approx(1.305e-12)
+
+
+def test_miller_factors():
+    # A of 1e4 at -90 deg leaves M1's factor at 1; A2 = 100 with beta = 1/50 takes off 0.5
+    inverting, non_inverting = sizing.miller_factors(40e-6, 20e-6, 1 / 50, -1e4j, 100.0)
+    assert inverting == pytest.approx(1.0)
+    assert non_inverting == pytest.approx(-0.5)
+
+    # A real A of 1e3 moves the mirror diode by gm1 / (2 gm3 beta A) of the gate
+    inverting, _ = sizing.miller_factors(40e-6, 20e-6, 1 / 50, 1e3, 100.0)
+    assert inverting == pytest.approx(1 - 0.05)
+
+
+def test_second_stage_gain():
+    # At DC the stage gives gm6 / gout
+    assert sizing.second_stage_gain(1e-6, 50e-6, 0.5e-6, 7e-12, 2e-12, 40e3) == pytest.approx(
+        100.0, rel=1e-4)
 
 
 def test_flicker_rms():
@@ -189,6 +277,9 @@ def synthetic_chart():
         "gm_id": 30 - 20 * vgs,
         "gm_gds": np.full_like(vgs, 300.0),
         "cgg_per_w": np.full_like(vgs, 2e-14),
+        "cgs_per_w": np.full_like(vgs, 1.5e-14),
+        "cgd_per_w": np.full_like(vgs, 1e-16),
+        "cgb_per_w": np.full_like(vgs, 5e-15),
     }}
 
 
@@ -244,6 +335,27 @@ def test_size_load_without_candidates_raises():
     pair = {"gm": 40e-6, "gain": 1.0}
     with pytest.raises(sizing.ChartError, match="no load stack"):
         sizing.size_load(stack_table(STACK_ROWS), pair, 0.80)
+
+
+# Channel noise against the noise bench
+
+def test_predicted_noise_matches_noise_bench(tmp_path):
+    # Predict the op-amp's part at 27 C, without the pseudo-resistor term
+    design = sizing.size_all(*sizing.read_charts())
+    terms = sizing.channel_noise(design)
+    print("script: " + ", ".join(f"{name} {value * 1e6:.3f}" for name, value in terms.items())
+          + f" uVrms, noise gain {design['pair']['gain']:.4f}")
+
+    # Take the bench's .noise figure, which has no pseudo-resistor term either. It does carry
+    # the VCM reference's noise through Cf, about 1.4 uVrms in quadrature, which the script
+    # leaves out, so the prediction reads low.
+    print("running the noise bench at tt on the schematic")
+    figures = noise_bench_figures(tmp_path / "noise")
+    assert "sim_uv" in figures, f"the noise bench printed no sim_uv: {figures}"
+    predicted = terms["total"] * 1e6
+    print(f"predicted {predicted:.3f} uVrms, bench sim_uv {figures['sim_uv']:.3f} uVrms "
+          f"({predicted / figures['sim_uv'] - 1:+.1%})")
+    assert predicted == pytest.approx(figures["sim_uv"], rel=NOISE_TOLERANCE)
 
 
 def test_first_stage_drains():
@@ -315,14 +427,15 @@ def test_missing_chart_raises(tmp_path):
 
 def test_garbled_field_raises(tmp_path):
     path = tmp_path / "pfet_01v8.csv"
-    path.write_text(CHART_HEADER + "4,1.0,1e-7,15,800,2e-14\n4,1.01,1e-7,fifteen,800,2e-14\n")
+    path.write_text(CHART_HEADER + CHART_ROW
+                    + "4,1.01,1e-7,fifteen,800,2e-14,1.5e-14,1e-16,5e-15\n")
     with pytest.raises(sizing.ChartError, match="line 3: gm_id is not a number"):
         sizing.read_chart(path)
 
 
 def test_truncated_row_raises(tmp_path):
     path = tmp_path / "pfet_01v8.csv"
-    path.write_text(CHART_HEADER + "4,1.0,1e-7,15,800,2e-14\n4,1.01,1e-7\n")
+    path.write_text(CHART_HEADER + CHART_ROW + "4,1.01,1e-7\n")
     with pytest.raises(sizing.ChartError, match="line 3 has 3 fields"):
         sizing.read_chart(path)
 
@@ -331,6 +444,14 @@ def test_wrong_header_raises(tmp_path):
     path = tmp_path / "pfet_01v8.csv"
     path.write_text("vgs,l_um,id_per_w,gm_id,gm_gds,cgg_per_w\n1.0,4,1e-7,15,800,2e-14\n"
                     "1.01,4,1e-7,15,800,2e-14\n")
+    with pytest.raises(sizing.ChartError, match="header"):
+        sizing.read_chart(path)
+
+
+def test_chart_without_gate_capacitances_raises(tmp_path):
+    path = tmp_path / "pfet_01v8.csv"
+    path.write_text("l_um,vgs,id_per_w,gm_id,gm_gds,cgg_per_w\n4,1.0,1e-7,15,800,2e-14\n"
+                    "4,1.01,1e-7,15,800,2e-14\n")
     with pytest.raises(sizing.ChartError, match="header"):
         sizing.read_chart(path)
 
