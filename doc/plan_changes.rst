@@ -126,17 +126,20 @@ map, and its build rebuilds the netlist and the layout.
 Layout files. ``layout/afe_core.tcl`` assembles the core and wires the blocks
 with explicit paint. The op-amp, the capacitor array and the pseudo-resistor
 are each drawn by one file in ``layout/`` that the top script sources, one
-block a file as in ``cells/``. The Miller capacitor is one generator array
-of 17 x 2 units. The generator joins the plates only within a column, so the
-columns are joined with explicit metal4 bars. The array's horizontal pitch
+block a file as in ``cells/``. The Miller capacitor is three generator
+arrays (two of 8 x 2 units and one of 2 x 1) under the op-amp's transistors.
+The generator joins the plates only within a column, so the columns are
+joined with explicit metal4 bars. The array's horizontal pitch
 is 13.1 um, because the bottom plate spans the unit's whole 11.86 um width
 and Magic's capm.11 rule needs 1.34 um from it to the next unit's MIM. The
 vertical pitch stays 12.5 um.
 
-Floorplan. The capacitor array is on the left. The op-amp is on its right,
-with the input pair on the op-amp's left edge so that ``inp`` and ``inn``
-stay short, and the pseudo-resistors sit in the gap between the array's right
-edge and the pair. ``out`` leaves the op-amp at its bottom edge and never
+Floorplan. The capacitor array is on the left. The op-amp block stands on
+its right at about the array's height, with the Miller capacitor at the
+bottom, the bias row and M6 above it, the input pair on the block's left
+edge at the height of the array's pins so that ``inp`` and ``inn`` stay
+short, and the load at the top. The pseudo-resistors sit in the gap between
+the array's right edge and the pair. The core is 294.8 um x 165.4 um. ``out`` leaves the op-amp at its bottom edge and never
 crosses the array. ``fb`` leaves the array on its right edge, runs to the
 inverting pseudo-resistor, and then down the gap and along the bottom edge to
 its port beside ``out``, so the join of the two at the channel's level is

@@ -23,6 +23,16 @@ proc core_via2 {x y} {
     core_paint via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
 }
 
+# Take an input from its pseudo-resistor column to the pair: up to metal3, across,
+# along the jog column to the pin's height, and into the metal2 pin
+proc core_input_run {width column_x run_y jog_x pin_x pin_y} {
+    core_via2 $column_x $run_y
+    core_run metal3 $width $column_x $run_y $jog_x $run_y
+    core_run metal3 $width $jog_x $run_y $jog_x $pin_y
+    core_via2 $jog_x $pin_y
+    core_run metal2 $width $jog_x $pin_y $pin_x $pin_y
+}
+
 # Place a block with its origin at x y, flipped top to bottom on request
 proc core_place {cell instance x y {flip ""}} {
     load afe_core
@@ -87,7 +97,7 @@ if {[catch {
     set res_n_y 17890
     set res_p_y 15790
     set amp_x 37600
-    set amp_y 6000
+    set amp_y 700
     core_place cap_block xcaps $caps_x $caps_y
     core_place pres_block xres_n $res_x $res_n_y
     core_place pres_block xres_p $res_x $res_p_y flip
@@ -136,16 +146,8 @@ if {[catch {
     set inp_jog_x [expr {$amp_x - 300}]
     set inn_run_y [expr {$inn_y + 250}]
     set inp_run_y [expr {$inp_y - 250}]
-    core_via2 $a_x $inn_run_y
-    core_run metal3 $width $a_x $inn_run_y $inn_jog_x $inn_run_y
-    core_run metal3 $width $inn_jog_x $inn_run_y $inn_jog_x $amp_inn_y
-    core_via2 $inn_jog_x $amp_inn_y
-    core_run metal2 $width $inn_jog_x $amp_inn_y $amp_inn_x $amp_inn_y
-    core_via2 $pa_x $inp_run_y
-    core_run metal3 $width $pa_x $inp_run_y $inp_jog_x $inp_run_y
-    core_run metal3 $width $inp_jog_x $inp_run_y $inp_jog_x $amp_inp_y
-    core_via2 $inp_jog_x $amp_inp_y
-    core_run metal2 $width $inp_jog_x $amp_inp_y $amp_inp_x $amp_inp_y
+    core_input_run $width $a_x $inn_run_y $inn_jog_x $amp_inn_x $amp_inn_y
+    core_input_run $width $pa_x $inp_run_y $inp_jog_x $amp_inp_x $amp_inp_y
 
     # Substrate and dummy ground along the bottom edge, up the right edge to the op-amp
     lassign $cap_pin(vss) layer vss_x1 vss_y1 vss_x2 vss_y2

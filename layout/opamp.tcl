@@ -74,6 +74,7 @@ proc draw_opamp {} {
     # Generate devices with tap rings
     set pfet sky130::sky130_fd_pr__pfet_01v8
     set nfet sky130::sky130_fd_pr__nfet_01v8
+    set mim sky130::sky130_fd_pr__cap_mim_m3_1
     set pair_up [magic::gencell_makecell $pfet w 19.75 l 4 nf 4 topc 1 botc 0]
     set pair_down [magic::gencell_makecell $pfet w 19.75 l 4 nf 4 topc 0 botc 1]
     set pair_dummy_up [magic::gencell_makecell $pfet w 19.75 l 4 nf 1 topc 1 botc 0]
@@ -86,8 +87,8 @@ proc draw_opamp {} {
     set second_stage [magic::gencell_makecell $nfet w 8 l 4 nf 1 topc 1 botc 0]
     set zero_resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
         w 0.35 l 21.05 nx 2]
-    set miller_cap [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 \
-        w 10 l 10 nx 17 ny 2]
+    set miller_rows [magic::gencell_makecell $mim w 10 l 10 nx 8 ny 2]
+    set miller_spare [magic::gencell_makecell $mim w 10 l 10 nx 2 ny 1]
 
     load opamp_block
     select top cell
@@ -97,15 +98,142 @@ proc draw_opamp {} {
 
     # Coordinates are internal units of 5 nm. Offsets inside a device are read
     # from the generator's output for the sizes above, so a size change needs them checked.
-    set block_right 64000
-    set strap_x [dict create tail 17950 mir 18200 o1 18450]
+    set block_right 20956
+    set out_strap 20856
+
+    # The tail strap crosses the pair over M2's drain in the lower row and M1's in the
+    # upper row, so inn and inp see about the same coupling to it.
+    set strap_x [dict create tail 4674 mir 17950 o1 18200]
     set strap_ys [dict create tail {} mir {} o1 {}]
+
+    puts "opamp: placing Cc"
+
+    # Stack two arrays of 8 x 2 units: nz bar, array, out bar, array, nz bar.
+    # Each column's top-plate stub and bottom-plate strip reach both ends of its array.
+    set cc_pitch 2612
+    set cc_columns 8
+    set cc_left 0
+    set cc_x [expr {$cc_left + 10328}]
+    set cc_low 2600
+    set cc_high 7580
+    set cc_half 2320
+    set nz_low {0 200}
+    set out_middle {4990 5190}
+    set nz_high {9970 10170}
+    opamp_place $miller_rows $cc_x $cc_low
+    opamp_place $miller_rows $cc_x $cc_high
+    set low_top [expr {$cc_low + $cc_half}]
+    set high_bottom [expr {$cc_high - $cc_half}]
+    for {set column 0} {$column < $cc_columns} {incr column} {
+        set stub [expr {$cc_left + 988 + $column * $cc_pitch}]
+        set strip [expr {$cc_left + 2268 + $column * $cc_pitch}]
+        opamp_paint metal4 $stub [lindex $nz_low 0] [expr {$stub + 104}] [expr {$cc_low - $cc_half}]
+        opamp_paint metal4 $strip $low_top [expr {$strip + 104}] $high_bottom
+        opamp_paint metal4 $stub [expr {$cc_high + $cc_half}] [expr {$stub + 104}] [lindex $nz_high 1]
+    }
+    set first_stub [expr {$cc_left + 988}]
+    set last_stub [expr {$cc_left + 988 + ($cc_columns - 1) * $cc_pitch + 104}]
+
+    # Join the first columns' top plates past the end of the out bar
+    opamp_paint metal4 $first_stub $low_top [expr {$first_stub + 104}] $high_bottom
+
+    # Paint the bars
+    opamp_paint metal4 $first_stub [lindex $nz_low 0] $last_stub [lindex $nz_low 1]
+    opamp_paint metal4 [expr {$cc_left + 2268}] [lindex $out_middle 0] [expr {$out_strap + 100}] [lindex $out_middle 1]
+    opamp_paint metal4 $first_stub [lindex $nz_high 0] $last_stub [lindex $nz_high 1]
+    opamp_contact via3 [expr {$out_strap - 70}] [expr {[lindex $out_middle 0] + 30}] \
+        [expr {$out_strap + 70}] [expr {[lindex $out_middle 1] - 30}]
+
+    # Place the last two units above the right end, out bar below and nz bar above.
+    # Without a second row the generator draws no stubs, so they are painted here.
+    set spare_left [expr {$cc_left + $cc_columns * $cc_pitch - 240 - 4984}]
+    set spare_x [expr {$spare_left + 2492}]
+    set spare_y 11550
+    set spare_out {10240 10440}
+    set spare_nz {12660 12860}
+    opamp_place $miller_spare $spare_x $spare_y
+    foreach unit {0 1} {
+        set stub [expr {$spare_left + 988 + $unit * $cc_pitch}]
+        set strip [expr {$spare_left + 2272 + $unit * $cc_pitch}]
+        opamp_paint metal4 $strip [lindex $spare_out 0] [expr {$strip + 96}] [expr {$spare_y - 1028}]
+        opamp_paint metal4 $stub [expr {$spare_y + 900}] [expr {$stub + 104}] [lindex $spare_nz 1]
+    }
+
+    # Join their top plates to the nz bar below, past the end of their own out bar
+    set spare_stub [expr {$spare_left + 988}]
+    opamp_paint metal4 $spare_stub [lindex $nz_high 0] [expr {$spare_stub + 104}] [expr {$spare_y - 900}]
+
+    # Paint their bars
+    opamp_paint metal4 [expr {$spare_left + 2272}] [lindex $spare_out 0] [expr {$out_strap + 100}] [lindex $spare_out 1]
+    opamp_paint metal4 $spare_stub [lindex $spare_nz 0] [expr {$spare_stub + $cc_pitch + 104}] [lindex $spare_nz 1]
+    opamp_contact via3 [expr {$out_strap - 70}] [expr {[lindex $spare_out 0] + 30}] \
+        [expr {$out_strap + 70}] [expr {[lindex $spare_out 1] - 30}]
+
+    puts "opamp: placing the bias row"
+
+    # Lay out the bias row, M8 central
+    set bias_left 900
+    set bias_centre 11950
+    set bias_pitch 686
+    set bias_roles {dummy M5 M7 M5 M7 M5 M8 M5 M7 M5 M7 dummy}
+    set bias_right [expr {$bias_left + [llength $bias_roles] * $bias_pitch}]
+    set bias_lower [expr {$bias_centre - 1631}]
+    set bias_upper [expr {$bias_centre + 1631}]
+    set bias_pads [list [expr {$bias_centre + 1505}] [expr {$bias_centre + 1551}]]
+    set vdd_y [expr {$bias_centre - 1300}]
+    set bias_tail_y [expr {$bias_centre - 850}]
+    set out_y [expr {$bias_centre - 373}]
+    set unit_x {}
+    foreach role $bias_roles {
+        lappend unit_x [expr {$bias_left + $bias_pitch / 2 + [llength $unit_x] * $bias_pitch}]
+    }
+
+    # Run the row buses
+    set m5_x [lmap index [lsearch -all $bias_roles M5] {lindex $unit_x $index}]
+    set m7_x [lmap index [lsearch -all $bias_roles M7] {lindex $unit_x $index}]
+    opamp_bus metal2 [expr {$bias_left - 40}] $block_right $vdd_y 100
+    opamp_bus metal2 [expr {[lindex $m5_x 0] + 189}] [expr {[lindex $m5_x end] + 269}] $bias_tail_y 100
+    opamp_bus metal2 [expr {[lindex $m7_x 0] + 189}] [expr {$out_strap + 100}] $out_y 100
+
+    # Place and connect the units
+    foreach role $bias_roles x $unit_x {
+        opamp_place $bias_unit $x $bias_centre
+        if {$role eq "dummy"} {
+            set ring [expr {$x == [lindex $unit_x 0] ? $bias_left : $bias_right}]
+            lassign [opamp_dummy $ring $x 229 $bias_lower $bias_upper] x1 x2
+            opamp_contact via1 $x1 [expr {$vdd_y - 80}] $x2 [expr {$vdd_y + 80}]
+        } elseif {$role eq "M8"} {
+            opamp_drop via1 [expr {$x - 229}] $vdd_y
+            opamp_paint metal1 [expr {$x + 150}] [expr {$bias_centre + 1440}] [expr {$x + 252}] [lindex $bias_pads 1]
+        } else {
+            opamp_drop via1 [expr {$x - 229}] $vdd_y
+            opamp_drop via1 [expr {$x + 229}] [expr {$role eq "M5" ? $bias_tail_y : $out_y}]
+        }
+    }
+
+    # Tie inner rings to vdd
+    for {set x [expr {$bias_left + 2 * $bias_pitch}]} {$x < $bias_right - $bias_pitch} {incr x $bias_pitch} {
+        opamp_drop mcon $x $vdd_y
+        opamp_drop via1 $x $vdd_y
+    }
+
+    # Take the gates to ibias, and ibias under the spare units to the right edge
+    set first_gate [lindex $unit_x 1]
+    set last_gate [lindex $unit_x end-1]
+    opamp_paint metal1 [expr {$first_gate - 196}] [lindex $bias_pads 0] [expr {$last_gate + 196}] [lindex $bias_pads 1]
+    set gate_y [expr {$bias_centre + 1528}]
+    set ibias_x 9600
+    set ibias_y 12300
+    opamp_via via1 $last_gate $gate_y
+    opamp_bus metal2 [expr {$last_gate - 40}] [expr {$ibias_x + 60}] $gate_y 60
+    opamp_paint metal2 [expr {$ibias_x - 60}] [expr {$ibias_y - 60}] [expr {$ibias_x + 60}] [expr {$gate_y + 60}]
+    opamp_bus metal2 [expr {$ibias_x - 60}] $block_right $ibias_y 60
 
     puts "opamp: placing the input pair"
 
     # Lay out the pair's columns, ring to ring
     set pair_left 900
-    set pair_base 2200
+    set pair_base 14800
     set pair_pitch 4212
     set pair_bounds [list $pair_left]
     set pair_columns {}
@@ -115,6 +243,7 @@ proc draw_opamp {} {
         incr x $width
         lappend pair_bounds $x
     }
+    set pair_right [lindex $pair_bounds end]
 
     # Set gate lines, inn innermost
     set bottom_ring $pair_base
@@ -144,7 +273,8 @@ proc draw_opamp {} {
         # Run the row buses
         foreach net {tail mir o1} {
             set y [dict get $bus_y $net]
-            opamp_bus metal2 [expr {$pair_left - 40}] [expr {[dict get $strap_x $net] + 50}] $y 100
+            set x2 [expr {max([dict get $strap_x $net] + 50, $pair_right + 40)}]
+            opamp_bus metal2 [expr {$pair_left - 40}] $x2 $y 100
             opamp_via via2 [dict get $strap_x $net] $y
             dict lappend strap_ys $net $y
         }
@@ -185,8 +315,7 @@ proc draw_opamp {} {
         # Run gate lines to the straps
         foreach net {inn inp} {
             set y [dict get $lines $net]
-            set x1 [expr {$row eq "up" ? 0 : [dict get $gate_strap_x $net] - 50}]
-            opamp_bus metal2 $x1 $gate_end $y 40
+            opamp_bus metal2 [expr {[dict get $gate_strap_x $net] - 50}] $gate_end $y 40
             opamp_via via2 [dict get $gate_strap_x $net] $y
         }
     }
@@ -198,18 +327,33 @@ proc draw_opamp {} {
             [expr {$x + 50}] [expr {[dict get $gate_lines up $net] + 40}]
     }
 
+    # Bring the inputs to the left edge at the capacitor array's pin heights.
+    # The top script places the block 3.5 um up, so these sit 88.45 um and 79.95 um up in the core.
+    set input_y [dict create inn 16990 inp 15290]
+    foreach net {inn inp} {
+        set x [dict get $gate_strap_x $net]
+        set y [dict get $input_y $net]
+        opamp_bus metal2 0 [expr {$x + 37}] $y 60
+        opamp_via via2 $x $y
+    }
+
+    # Drop the tail to the bias row
+    set tail_x [dict get $strap_x tail]
+    opamp_via via2 $tail_x $bias_tail_y
+    dict lappend strap_ys tail $bias_tail_y
+
     puts "opamp: placing the mirror load"
 
     # Lay out the load as two rows of four fingers, crossed.
     # Row A runs mir n3a vss n4a o1 and row B the reverse, so M3 and M4 share a centroid.
-    set load_left 19000
-    set load_base 5700
+    set load_left 900
+    set load_base 23950
     set load_pitch 3352
     set load_centre [expr {$load_left + 686 + 8230}]
     set load_right [expr {$load_left + 2 * 686 + 16460}]
     set load_dummies [list [expr {$load_left + 343}] [expr {$load_left + 686 + 16460 + 343}]]
     set load_strips {-8116 -4058 0 4058 8116}
-    set load_strap_x [dict create n3a 37150 n4a 37400]
+    set load_strap_x [dict create n3a 19050 n4a 19300]
     set load_bus_y [dict create]
 
     foreach row {B A} side {-1 1} nets {{o1 n4a vss n3a mir} {mir n3a vss n4a o1}} \
@@ -230,7 +374,7 @@ proc draw_opamp {} {
         opamp_dummy $load_left [lindex $load_dummies 0] 229 $lower $upper
         opamp_dummy $load_right [lindex $load_dummies 1] 229 $lower $upper
 
-        # Run the row buses
+        # Run the row buses out to the straps
         foreach net {mir n3a n4a o1} {
             set xs {}
             foreach offset $load_strips strip_net $nets {
@@ -239,14 +383,16 @@ proc draw_opamp {} {
             set x1 [expr {[lindex $xs 0] - 40}]
             set x2 [expr {[lindex $xs end] + 40}]
             set y [dict get $bus_y $net]
-            if {[dict exists $strap_x $net]} {
-                set x1 [expr {[dict get $strap_x $net] - 50}]
-                opamp_via via2 [dict get $strap_x $net] $y
-                dict lappend strap_ys $net $y
+            foreach straps [list $strap_x $load_strap_x] {
+                if {[dict exists $straps $net]} {
+                    set x [dict get $straps $net]
+                    set x1 [expr {min($x1, $x - 50)}]
+                    set x2 [expr {max($x2, $x + 50)}]
+                    opamp_via via2 $x $y
+                }
             }
-            if {[dict exists $load_strap_x $net]} {
-                set x2 [expr {[dict get $load_strap_x $net] + 50}]
-                opamp_via via2 [dict get $load_strap_x $net] $y
+            if {[dict exists $strap_x $net]} {
+                dict lappend strap_ys $net $y
             }
             opamp_bus metal2 $x1 $x2 $y 100
             foreach x $xs {
@@ -286,110 +432,61 @@ proc draw_opamp {} {
 
     puts "opamp: placing Rz and M6"
 
-    # Place Rz on the o1 bus
-    set o1_y [dict get $load_bus_y A o1]
-    set rz_x 38000
-    set rz_y [expr {$o1_y - 100 - 2094}]
+    # Place Rz right of the pair, its ends at the bottom
+    set rz_x 18700
+    set rz_y 15700
     opamp_place $zero_resistor $rz_x $rz_y
 
-    # Join the segments in series
-    opamp_paint metal1 [expr {$rz_x - 108}] [expr {$rz_y - 2515}] [expr {$rz_x + 108}] [expr {$rz_y - 2094}]
+    # Join the segments in series at the top
+    opamp_paint metal1 [expr {$rz_x - 108}] [expr {$rz_y + 2094}] [expr {$rz_x + 108}] [expr {$rz_y + 2515}]
 
-    # Tap o1 and nz
-    opamp_via via1 [expr {$rz_x - 83}] $o1_y
+    # Tap o1 from its strap
+    set o1_x [dict get $strap_x o1]
+    set rz_o1_y 13450
+    opamp_via via1 [expr {$rz_x - 83}] $rz_o1_y
+    opamp_via via2 $o1_x $rz_o1_y
+    opamp_bus metal2 [expr {$o1_x - 37}] [expr {$rz_x - 83 + 32}] $rz_o1_y 40
+    dict lappend strap_ys o1 $rz_o1_y
+
+    # Drop nz onto the spare units' nz bar. The via3 sits on a riser above the bar,
+    # because its metal3 pad must keep 1.34 um from their MiM (capm.11).
     set nz_x [expr {$rz_x + 83}]
-    set nz_y [expr {$o1_y + 230}]
+    set nz_y 13250
+    set nz_drop 19100
+    set riser_y [expr {[lindex $spare_nz 1] + 140}]
     opamp_via via1 $nz_x $nz_y
-    opamp_via via2 $nz_x $nz_y
+    opamp_bus metal2 [expr {$nz_x - 32}] [expr {$nz_drop + 37}] $nz_y 40
+    opamp_via via2 $nz_drop $nz_y
+    opamp_paint metal3 [expr {$nz_drop - 38}] [expr {$riser_y - 38}] [expr {$nz_drop + 38}] $nz_y
+    opamp_via via3 $nz_drop $riser_y
+    opamp_paint metal4 [expr {$nz_drop - 52}] [lindex $spare_nz 1] [expr {$nz_drop + 52}] [expr {$riser_y + 34}]
 
-    # Place M6 beside Rz
-    set bias_centre 10773
-    set m6_x [expr {$rz_x + 231 + 300 + 543}]
-    opamp_place $second_stage $m6_x $bias_centre
+    # Place M6 under the rail, beside Rz
+    set m6_x 19900
+    set m6_y [expr {$load_base - 1550}]
+    opamp_place $second_stage $m6_x $m6_y
 
     # Take o1 to the M6 gate
-    opamp_bus metal2 [expr {$load_centre + 8076}] [expr {$m6_x + 40}] $o1_y 100
-    opamp_paint metal1 [expr {$m6_x - 32}] [expr {$o1_y - 32}] [expr {$m6_x + 32}] [expr {$bias_centre + 847}]
-    opamp_via via1 $m6_x $o1_y
+    set m6_gate_y [expr {$m6_y + 824}]
+    opamp_via via1 $m6_x $m6_gate_y
+    opamp_via via2 $o1_x $m6_gate_y
+    opamp_bus metal2 [expr {$o1_x - 37}] [expr {$m6_x + 32}] $m6_gate_y 40
+    dict lappend strap_ys o1 $m6_gate_y
 
-    # Tie Rz and M6 to vss
-    set vss_x 38380
-    opamp_paint metal1 [expr {$vss_x - 30}] [expr {$rail_y - 100}] [expr {$vss_x + 30}] [expr {$bias_centre + 300}]
+    # Tie Rz and M6 to vss through a column from the rail
+    set vss_x 19150
+    opamp_paint metal1 [expr {$vss_x - 30}] [expr {$rz_y + 1000}] [expr {$vss_x + 30}] [expr {$rail_y + 100}]
     opamp_via via1 $vss_x $rail_y
-    opamp_paint metal1 [expr {$rz_x + 202}] 7000 [expr {$vss_x + 30}] 7400
-    opamp_contact mcon [expr {$rz_x + 214}] 7012 [expr {$rz_x + 248}] 7388
-    opamp_paint metal1 [expr {$vss_x - 30}] [expr {$bias_centre - 770}] [expr {$m6_x - 406}] [expr {$bias_centre + 300}]
-    opamp_contact mcon [expr {$m6_x - 560}] [expr {$bias_centre - 758}] [expr {$m6_x - 526}] [expr {$bias_centre + 288}]
-
-    puts "opamp: placing the bias row"
-
-    # Lay out the bias row, M8 central
-    set bias_left 40400
-    set bias_pitch 686
-    set bias_roles {dummy M5 M7 M5 M7 M5 M8 M5 M7 M5 M7 dummy}
-    set bias_right [expr {$bias_left + [llength $bias_roles] * $bias_pitch}]
-    set bias_lower [expr {$bias_centre - 1631}]
-    set bias_upper [expr {$bias_centre + 1631}]
-    set bias_pads [list [expr {$bias_centre + 1505}] [expr {$bias_centre + 1551}]]
-    set vdd_y [expr {$bias_centre - 1300}]
-    set bias_tail_y [expr {$bias_centre - 850}]
-    set out_y [expr {$bias_centre - 373}]
-    set tail_drop 40050
-    set out_strap 63700
-
-    # Run the row buses
-    opamp_bus metal2 [expr {$bias_left - 40}] $block_right $vdd_y 100
-    set last_m5 [lindex [lsearch -all $bias_roles M5] end]
-    opamp_bus metal2 [expr {$tail_drop - 50}] \
-        [expr {$bias_left + $bias_pitch / 2 + $last_m5 * $bias_pitch + 269}] $bias_tail_y 100
-    opamp_bus metal2 [expr {$m6_x + 366}] [expr {$out_strap + 100}] $out_y 100
-
-    # Place and connect the units
-    set index 0
-    foreach role $bias_roles {
-        set x [expr {$bias_left + $bias_pitch / 2 + $index * $bias_pitch}]
-        opamp_place $bias_unit $x $bias_centre
-        if {$role eq "dummy"} {
-            set ring [expr {$index == 0 ? $bias_left : $bias_right}]
-            lassign [opamp_dummy $ring $x 229 $bias_lower $bias_upper] x1 x2
-            opamp_contact via1 $x1 [expr {$vdd_y - 80}] $x2 [expr {$vdd_y + 80}]
-        } elseif {$role eq "M8"} {
-            opamp_drop via1 [expr {$x - 229}] $vdd_y
-            opamp_paint metal1 [expr {$x + 150}] [expr {$bias_centre + 1440}] [expr {$x + 252}] [lindex $bias_pads 1]
-        } else {
-            opamp_drop via1 [expr {$x - 229}] $vdd_y
-            opamp_drop via1 [expr {$x + 229}] [expr {$role eq "M5" ? $bias_tail_y : $out_y}]
-        }
-        incr index
-    }
-
-    # Tie inner rings to vdd
-    for {set x [expr {$bias_left + 2 * $bias_pitch}]} {$x < $bias_right - $bias_pitch} {incr x $bias_pitch} {
-        opamp_drop mcon $x $vdd_y
-        opamp_drop via1 $x $vdd_y
-    }
-
-    # Take the gates to ibias
-    set first_gate [expr {$bias_left + $bias_pitch / 2 + $bias_pitch}]
-    set last_gate [expr {$bias_right - $bias_pitch / 2 - $bias_pitch}]
-    opamp_paint metal1 [expr {$first_gate - 196}] [lindex $bias_pads 0] [expr {$last_gate + 196}] [lindex $bias_pads 1]
-    set ibias_y [expr {$bias_centre + 1528}]
-    opamp_via via1 $last_gate $ibias_y
-    opamp_bus metal2 [expr {$last_gate - 40}] $block_right $ibias_y 60
+    opamp_paint metal1 [expr {$rz_x + 202}] [expr {$rz_y + 1000}] [expr {$vss_x + 30}] [expr {$rz_y + 1400}]
+    opamp_contact mcon [expr {$rz_x + 214}] [expr {$rz_y + 1012}] [expr {$rz_x + 248}] [expr {$rz_y + 1388}]
+    opamp_paint metal1 [expr {$vss_x - 30}] [expr {$m6_y - 770}] [expr {$m6_x - 406}] [expr {$m6_y + 300}]
+    opamp_contact mcon [expr {$m6_x - 560}] [expr {$m6_y - 758}] [expr {$m6_x - 526}] [expr {$m6_y + 288}]
 
     # Take M6's drain to out
-    opamp_drop via1 [expr {$m6_x + 429}] $out_y
+    opamp_drop via1 [expr {$m6_x + 429}] $m6_y
+    opamp_bus metal2 [expr {$m6_x + 389}] [expr {$out_strap + 100}] $m6_y 100
 
-    puts "opamp: routing the tail"
-
-    # Run the tail over the load
-    set tail_y 12700
-    opamp_bus metal2 [expr {[dict get $strap_x tail] - 50}] [expr {$tail_drop + 50}] $tail_y 100
-    opamp_via via2 [dict get $strap_x tail] $tail_y
-    dict lappend strap_ys tail $tail_y
-    opamp_paint metal3 [expr {$tail_drop - 50}] [expr {$bias_tail_y - 50}] [expr {$tail_drop + 50}] [expr {$tail_y + 50}]
-    opamp_via via2 $tail_drop $tail_y
-    opamp_via via2 $tail_drop $bias_tail_y
+    puts "opamp: drawing the straps"
 
     # Draw the pair's straps
     foreach net {tail mir o1} {
@@ -399,49 +496,23 @@ proc draw_opamp {} {
             [expr {$x + 50}] [expr {[lindex $ys end] + 50}]
     }
 
-    puts "opamp: placing Cc"
-
-    # Place Cc
-    set cc_x [expr {$load_left + 22082}]
-    set cc_y 2600
-    set cc_pitch 2612
-    opamp_place $miller_cap $cc_x $cc_y
-
-    # Extend each column's plates to a metal4 bar, out below the array and nz above.
-    # The generator joins the two units of a column but not the columns.
-    set out_bar {0 200}
-    set nz_bar {4990 5190}
-    for {set column 0} {$column < 17} {incr column} {
-        set bottom_strip [expr {$cc_x - 19814 + $column * $cc_pitch}]
-        set top_stub [expr {$cc_x - 21094 + $column * $cc_pitch}]
-        opamp_paint metal4 $bottom_strip [lindex $out_bar 0] [expr {$bottom_strip + 104}] [expr {$cc_y - 2320}]
-        opamp_paint metal4 $top_stub [expr {$cc_y + 2320}] [expr {$top_stub + 104}] [lindex $nz_bar 1]
-    }
-    opamp_paint metal4 [expr {$cc_x - 19814}] [lindex $out_bar 0] [expr {$out_strap + 100}] [lindex $out_bar 1]
-    opamp_paint metal4 [expr {$cc_x - 21094}] [lindex $nz_bar 0] \
-        [expr {$cc_x - 21094 + 16 * $cc_pitch + 104}] [lindex $nz_bar 1]
-
-    # Drop nz onto its bar
-    opamp_paint metal3 [expr {$nz_x - 50}] [expr {[lindex $nz_bar 0] + 50}] [expr {$nz_x + 50}] [expr {$nz_y + 37}]
-    opamp_via via3 $nz_x [expr {([lindex $nz_bar 0] + [lindex $nz_bar 1]) / 2}]
-
     # Take out down the right edge
-    opamp_paint metal3 [expr {$out_strap - 100}] 0 [expr {$out_strap + 100}] [expr {$out_y + 100}]
-    opamp_via via2 $out_strap $out_y
-    opamp_contact via3 [expr {$out_strap - 70}] 30 [expr {$out_strap + 70}] 170
+    opamp_paint metal3 [expr {$out_strap - 100}] 0 [expr {$out_strap + 100}] [expr {$m6_y + 100}]
+    foreach y [list $out_y $m6_y] {
+        opamp_via via2 $out_strap $y
+    }
 
     # Paint and return the pins
-    set up_lines [dict get $gate_lines up]
     set pins [dict create \
-        inp [list metal2 0 [expr {[dict get $up_lines inp] - 60}] 120 [expr {[dict get $up_lines inp] + 60}]] \
-        inn [list metal2 0 [expr {[dict get $up_lines inn] - 60}] 120 [expr {[dict get $up_lines inn] + 60}]] \
+        inp [list metal2 0 [expr {[dict get $input_y inp] - 60}] 120 [expr {[dict get $input_y inp] + 60}]] \
+        inn [list metal2 0 [expr {[dict get $input_y inn] - 60}] 120 [expr {[dict get $input_y inn] + 60}]] \
         out [list metal3 [expr {$out_strap - 100}] 0 [expr {$out_strap + 100}] 200] \
         ibias [list metal2 [expr {$block_right - 200}] [expr {$ibias_y - 60}] $block_right [expr {$ibias_y + 60}]] \
         vdd [list metal2 [expr {$block_right - 200}] [expr {$vdd_y - 100}] $block_right [expr {$vdd_y + 100}]] \
         vss [list metal2 [expr {$block_right - 200}] [expr {$rail_y - 100}] $block_right [expr {$rail_y + 100}]] \
-        tail [list metal2 20000 [expr {$tail_y - 100}] 20200 [expr {$tail_y + 100}]] \
-        o1 [list metal3 [expr {[dict get $strap_x o1] - 60}] 6000 [expr {[dict get $strap_x o1] + 60}] 6200] \
-        mir [list metal3 [expr {[dict get $strap_x mir] - 60}] 6000 [expr {[dict get $strap_x mir] + 60}] 6200]]
+        tail [list metal3 [expr {$tail_x - 50}] 12000 [expr {$tail_x + 50}] 12200] \
+        o1 [list metal3 [expr {$o1_x - 50}] 20000 [expr {$o1_x + 50}] 20200] \
+        mir [list metal3 [expr {[dict get $strap_x mir] - 50}] 20000 [expr {[dict get $strap_x mir] + 50}] 20200]]
     dict for {name pin} $pins {
         opamp_paint {*}$pin
     }
