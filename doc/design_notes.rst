@@ -161,3 +161,62 @@ but had left it again by the end of the run. The pseudo-resistor conducts
 28 fA with its input 0.3 V above the far end but only 2 fA with it 0.3 V
 below (tt), so a falling step is slow. This is a datasheet figure with no
 row. A more symmetric element is left for a later revision.
+
+Drawn core
+----------
+
+The core is 294.8 um x 165.4 um (48,757 um2, the LVS figure of ``signoff run
+signoff/afe_core.toml``). The figures below come from the extracted netlist
+(``signoff extract signoff/afe_core.toml afe_core``, capacitance only).
+
+=============================================== ============
+Extracted coupling                              Value
+=============================================== ============
+``out`` to ``inn``                              0.001 fF
+``out`` to ``inp``                              0.002 fF
+``fb`` to ``inn``, less the Cf unit's own term  0.73 fF
+``fb`` to ``inp``                               0.53 fF
+``inp`` to ``inn``                              69.6 fF
+``inn`` to ``vss``                              71.5 fF
+``inp`` to ``vss``                              78.9 fF
+=============================================== ============
+
+Magic reports about 9.8 fF from each MIM unit's top plate to its bottom
+plate beside the device itself, on every Cin and Cf unit alike, so it
+leaves the capacitor ratio alone. The extracted gain at 100 Hz is 0.05 dB
+below the schematic's at every corner. Most of the coupling from ``inp`` to
+``inn`` is the array's top-plate buses running beside plates of the other
+net. It carries almost no signal, because the loop holds the two inputs
+together. Narrowing those buses from 1 um to 0.5 um lowered it from 66 fF to
+57.5 fF in the array alone.
+
+The n-well diodes of the pseudo-resistors are simulated beside the extracted
+core, because Magic extracts no well junction. Without them the extracted
+channel at ff_hot and 70 C gives a high-pass corner of 0.446 Hz and 4.99 uVrms
+of noise. With them it gives 0.276 Hz and 5.03 uVrms (``signoff sim ... ac
+noise --corner ff_hot``, on a copy of the channel with and without
+``Xwells``). Their leakage pulls the input nodes about 11 mV down and changes
+the elements' conductance, so the diodes are part of both rows.
+
+Failures met while drawing it:
+
+1. A horizontal pitch of 12.5 um for the array failed Magic's capm.11 and
+   KLayout's capm.2b. The unit's bottom plate spans its whole 11.86 um
+   width, and the rule needs 1.34 um from it to the next unit's MIM. The
+   pitch is 13.1 um across and 12.5 um up.
+2. The op-amp's dummy cover plates of metal1 came closer than 0.28 um to the
+   next device. Metal1 wider than 3 um needs that spacing (Magic's full
+   rules). The plates were trimmed.
+3. The first op-amp block drew the Miller capacitor as one 17 x 2 generator
+   array and came to 320 um x 64 um, which made the core 0.084 mm2 with much
+   empty space. Splitting the capacitor into three arrays under the
+   transistors gave a block of 104.8 um x 153.5 um and the core above.
+4. On the extracted core the channel's CMRR at 50 Hz fell to 65.9 dB (worst
+   of 20 samples at ff_hot, against 75.6 dB on the schematic). Both rows of
+   the pair ran ``inp`` on the outer gate line, so ``inp`` had 16.4 fF to
+   ``vss`` inside the op-amp block and ``inn`` 9.3 fF. A common-mode input
+   then divides unequally onto the two inputs, and 6 fF of imbalance out of
+   about 10.5 pF at a gain of 50 limits the CMRR to about 64 dB. The lower
+   row now runs ``inn`` outside, so each input has one inner and one outer
+   line. The imbalance fell to 2.5 fF over the whole core and the CMRR rose
+   to 77.7 dB (``signoff sim signoff/afe.toml trim --corner ff_hot``).

@@ -245,11 +245,12 @@ proc draw_opamp {} {
     }
     set pair_right [lindex $pair_bounds end]
 
-    # Set gate lines, inn innermost
+    # Set gate lines. Each input takes the inner line of one row and the outer line of
+    # the other, so both see the same capacitance to ground, which sets the CMRR.
     set bottom_ring $pair_base
     set top_ring [expr {$pair_base + 2 * $pair_pitch}]
     set gate_lines [dict create \
-        down [dict create inn [expr {$bottom_ring - 240}] inp [expr {$bottom_ring - 480}]] \
+        down [dict create inp [expr {$bottom_ring - 240}] inn [expr {$bottom_ring - 480}]] \
         up [dict create inn [expr {$top_ring + 240}] inp [expr {$top_ring + 480}]]]
     set gate_strap_x [dict create inp 200 inn 500]
     set gate_end [expr {[lindex $pair_columns 4] + 40}]
