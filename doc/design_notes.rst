@@ -176,9 +176,9 @@ Extracted coupling                              Value
 ``out`` to ``inp``                              0.002 fF
 ``fb`` to ``inn``, less the Cf unit's own term  0.73 fF
 ``fb`` to ``inp``                               0.53 fF
-``inp`` to ``inn``                              69.6 fF
-``inn`` to ``vss``                              71.5 fF
-``inp`` to ``vss``                              78.9 fF
+``inp`` to ``inn``                              69.8 fF
+``inn`` to ``vss``                              73.6 fF
+``inp`` to ``vss``                              76.7 fF
 =============================================== ============
 
 Magic reports about 9.8 fF from each MIM unit's top plate to its bottom
@@ -192,10 +192,10 @@ together. Narrowing those buses from 1 um to 0.5 um lowered it from 66 fF to
 
 The n-well diodes of the pseudo-resistors are simulated beside the extracted
 core, because Magic extracts no well junction. Without them the extracted
-channel at ff_hot and 70 C gives a high-pass corner of 0.446 Hz and 4.99 uVrms
-of noise. With them it gives 0.276 Hz and 5.03 uVrms (``signoff sim ... ac
-noise --corner ff_hot``, on a copy of the channel with and without
-``Xwells``). Their leakage pulls the input nodes about 11 mV down and changes
+channel at ff_hot and 70 C gives a high-pass corner of 0.444 Hz and 4.99 uVrms
+of noise. With them it gives 0.275 Hz and 5.04 uVrms (``signoff sim ... ac
+noise --corner ff_hot`` on a copy of the channel without ``Xwells``, and
+``signoff run signoff/afe.toml`` with them). Their leakage pulls the input nodes about 11 mV down and changes
 the elements' conductance, so the diodes are part of both rows.
 
 Failures met while drawing it:

@@ -270,8 +270,9 @@ model, which is not built yet.
      - The planted layout fault is a diffusion slip, sized on Magic's
        extraction: each pseudo-resistor stage gives its shared middle
        diffusion to the far node, so the input node sits on both end
-       diffusions. LVS still matches, and the high-pass corner at ff and
-       70 C rises from 0.276 Hz to 1.22 Hz (noise 6.10 uVrms).
+       diffusions. LVS still matches, and at ff and 70 C the element's
+       conductance rises from 0.31 pS to 1.38 pS, the high-pass corner from
+       0.275 Hz to 1.22 Hz and the noise from 5.04 to 6.11 uVrms.
      - Exists: the ``pseudo_res_end_diffusions`` fault, caught by
        ``high_pass_corner`` on the extracted core.
    * - R6-3

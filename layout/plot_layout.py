@@ -40,7 +40,11 @@ def main(argv):
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
     view.zoom_fit()
-    view.save_image(str(arguments.output), PIXELS, PIXELS)
+
+    # Size the picture to the cell's shape, with a small margin
+    box = view.active_cellview().layout().top_cell().dbbox()
+    height = max(1, round(PIXELS * 1.05 * box.height() / box.width()))
+    view.save_image(str(arguments.output), PIXELS, height)
     print(f"plot_layout: wrote {arguments.output}")
     return 0
 

@@ -20,39 +20,48 @@ In the passband OUT - VCM = 50 (IN_P - IN_N), and the channel does not invert.
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from the run `signoff run signoff/afe.toml` of 2026-12-25, and is the worst over the corners tt (27 C, 1.8 V), ss_cold (0 C, 1.62 V) and ff_hot (70 C, 1.98 V). The table is signoff's `spec/table.md` of that run.
+Every row below is the worst over the corners tt (27 C, 1.8 V), ss_cold (0 C, 1.62 V) and ff_hot (70 C, 1.98 V). Two runs of 2026-12-25 made them:
 
-| Row | Limit | Worst | Corner | Status |
+- **Schematic**: `signoff sim signoff/afe.toml ac noise loop servo channel trim startup --schematic`, with every block as its hand-written netlist and estimated wire loads.
+- **Extracted**: `signoff run signoff/afe.toml` (the run that `make test` and CI make). Here the core (op-amp, capacitor array and both pseudo-resistors) is Magic's extracted netlist of the drawn layout, with its wiring capacitance. The bias generator, trim DAC, VCM network and the pseudo-resistor well diodes stay schematic, because they are not drawn. signoff's own table (`build/signoff/afe/spec/table.md`) calls these rows "met on the schematic", because the channel still holds schematic blocks; the simulated netlist holds the extracted core.
+
+| Row | Limit | Schematic | Extracted core | Status |
 |---|---|---|---|---|
-| Closed-loop gain at 100 Hz, mid code | 33 to 35 dB | 33.95 dB | ff_hot | met on the schematic |
-| Upper -3 dB corner | 1 kHz or more | 12.0 kHz | ss_cold | met on the schematic |
-| High-pass corner, at 0 C and 70 C | 1 Hz or less | 0.281 Hz | ff_hot, 70 C | met on the schematic |
-| Input noise, 1 Hz to 1 kHz | 6 uVrms or less | 5.05 uVrms | ff_hot | met on the schematic |
-| Input noise, stretch | 4 uVrms or less | 5.05 uVrms | ff_hot | missed (stretch, gates nothing) |
-| Loop phase margin in the feedback network | 55 deg or more | 89.1 deg | ff_hot | met on the schematic |
-| Servo phase margin | 55 deg or more | 75.7 deg | ff_hot | met on the schematic |
-| Bias start-up after a 1 us or 1 ms ramp | 100 us or less | 24.1 us | ss_cold, 1 us | met on the schematic |
-| Op-amp current after trim | 9.2 to 10.8 uA | 9.66 uA | ff_hot | met on the schematic |
-| Total supply current after trim | 25 uA or less (tt) | 12.37 uA | tt | met on the schematic |
-| CMRR at 50 Hz, worst of 20 mismatch samples | 60 dB or more | 75.2 dB | ff_hot | met on the schematic |
-| Whole channel in transient, 100 Hz tone (typical) | 33 to 35 dB | 33.96 dB | tt | met on the schematic |
-| Whole channel in transient, 100 Hz tone | 33 to 35 dB | 33.95 dB | ff_hot | met on the schematic |
-| Model gain against the transistors | within 0.5 dB | not measured | | open: no model yet |
+| Closed-loop gain at 100 Hz, mid code | 33 to 35 dB | 33.95 dB (ff_hot) | 33.90 dB (ff_hot) | met |
+| Upper -3 dB corner | 1 kHz or more | 12.0 kHz (ss_cold) | 11.4 kHz (ss_cold) | met |
+| High-pass corner, at 0 C and 70 C | 1 Hz or less | 0.283 Hz (ff_hot, 70 C) | 0.275 Hz (ff_hot, 70 C) | met |
+| Input noise, 1 Hz to 1 kHz | 6 uVrms or less | 5.04 uVrms (ff_hot) | 5.04 uVrms (ff_hot) | met |
+| Input noise, stretch | 4 uVrms or less | 5.04 uVrms (ff_hot) | 5.04 uVrms (ff_hot) | missed (stretch, gates nothing) |
+| Loop phase margin in the feedback network | 55 deg or more | 89.1 deg (ff_hot) | 89.3 deg (ff_hot) | met |
+| Servo phase margin | 55 deg or more | 74.7 deg (ff_hot) | 74.7 deg (ff_hot) | met |
+| Bias start-up after a 1 us or 1 ms ramp | 100 us or less | 24.4 us (ss_cold, 1 us) | 24.4 us (ss_cold, 1 us) | met |
+| Op-amp current after trim | 9.2 to 10.8 uA | 9.66 uA (ff_hot) | 9.66 uA (ff_hot) | met |
+| Total supply current after trim | 25 uA or less (tt) | 12.37 uA (tt) | 12.37 uA (tt) | met |
+| CMRR at 50 Hz, worst of 20 mismatch samples | 60 dB or more | 75.6 dB (ff_hot) | 75.2 dB (tt) | met |
+| Whole channel in transient, 100 Hz tone (typical) | 33 to 35 dB | 33.95 dB (tt) | 33.91 dB (tt) | met |
+| Whole channel in transient, 100 Hz tone | 33 to 35 dB | 33.95 dB (ff_hot) | 33.90 dB (ff_hot) | met |
+| Model gain against the transistors | within 0.5 dB | not measured | not measured | open: no model yet |
 
-The verdict of that run is SIGNOFF OPEN. What is not done yet is listed in `signoff/pending`, which CI prints.
+The noise at tt is 4.11 uVrms on the schematic and 4.15 uVrms on the extracted core, so the stretch of 4 uVrms is missed at tt and ff_hot and met at ss_cold (3.93 and 3.98 uVrms). The verdict of the channel's run is SIGNOFF OPEN. What is not done yet is listed in `signoff/pending`, which CI prints.
+
+The drawn core has its own configuration, `signoff/afe_core.toml`, whose run of 2026-12-25 ends SIGNOFF PASS. It finds no error in the kit's KLayout rules or Magic's full rules, and LVS matches. Its one row, the loop phase margin of the extracted core alone with a 1 uA bias current from the bench, is 89.2 deg at worst (ff_hot). The core is 294.8 um x 165.4 um (48,757 um2, signoff's LVS figure).
+
+![Drawn core](doc/afe_core_layout.png)
+
+The capacitor array is on the left. Cin_p and Cin_n units are interleaved about a common centroid, with both feedback units side by side in the middle row and a ring of dummies. The op-amp is on the right, with the input pair at the height of the array's pins, the load above it and the Miller capacitor below. The two pseudo-resistors sit in the gap between them. `doc/design_notes.rst` gives the extracted couplings onto the input nodes.
 
 ## Quick start
 
-The project needs the machine's `signoff` command, ngspice, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: it runs the benches at every corner and holds each figure to the specification's limits. Only a run whose last line says SIGNOFF PASS is signed off.
+The project needs the machine's `signoff` command, ngspice, Magic, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: it runs the benches at every corner and holds each figure to the specification's limits. Only a run whose last line says SIGNOFF PASS is signed off.
 
 Two commands do all the set-up on a fresh machine (they install numpy, matplotlib and pytest by pip when missing):
 
 ```
 make channel     # the whole channel at the typical corner; prints gain_db
-make test        # gm/ID charts, pytest, then signoff run signoff/afe.toml
+make test        # gm/ID charts, pytest, the layout, then signoff on both configurations
 ```
 
-`make sim BENCH=ac CORNER=ss_cold` runs any bench at one corner while you work, and `make sizing` prints the op-amp sizes from the gm/ID charts.
+`make sim BENCH=ac CORNER=ss_cold` runs any bench at one corner while you work, and `make sizing` prints the op-amp sizes from the gm/ID charts. `make layout` draws the core into `build/layout/afe_core.gds`, and `make layout_plot` redraws its picture in `doc/` with the klayout module of `$PYTHON_EXE`.
 
 ## Ports
 
@@ -75,12 +84,13 @@ The tester measures I(VDDA) at mid code 8 at 27 C and 1.8 V, computes code = cla
 
 | Folder | Contents |
 |---|---|
-| `cells/` | One hand-written SPICE subcircuit a block. `cap_array.sp` is typed out by `gen_cap_array.py` |
+| `cells/` | One hand-written SPICE subcircuit a block. `cap_array.sp` is typed out by `gen_cap_array.py` from its placement map, and the wire-estimate sections of the schematic-only blocks by `wire_loads.py` |
+| `layout/` | The core's Magic Tcl script (`afe_core.tcl`), one file a drawn block, and the picture script |
 | `benches/` | ngspice decks, the trim command bench and their post scripts |
 | `sizing/` | gm/ID sweeps (`charts.py`), chart pictures, and the op-amp sizing script |
 | `model/` | Trim constants and code equation in SystemVerilog |
-| `signoff/` | The locked limits, the configuration and the pending list |
+| `signoff/` | The locked limits, the channel's and the drawn core's configurations, and the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | Design review, design notes, plan changes and the gm/ID charts |
 
-The chart pictures in `doc/` are generated by `sizing/plot_charts.py` (`make plots`).
+The chart pictures in `doc/` are generated by `sizing/plot_charts.py` (`make plots`), and `doc/afe_core_layout.png` by `layout/plot_layout.py` (`make layout_plot`).
