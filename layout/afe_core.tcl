@@ -23,6 +23,15 @@ proc core_via2 {x y} {
     core_paint via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
 }
 
+# Join two metal2 pins across, then up or down, and return both centres
+proc core_corner {width from to} {
+    lassign [core_centre $from] from_x from_y
+    lassign [core_centre $to] to_x to_y
+    core_run metal2 $width $from_x $from_y $to_x $from_y
+    core_run metal2 $width $to_x $from_y $to_x $to_y
+    return [list $from_x $from_y $to_x $to_y]
+}
+
 # Take an input from its pseudo-resistor column to the pair: up to metal3, across,
 # along the jog column to the pin's height, and into the metal2 pin
 proc core_input_run {width column_x run_y jog_x pin_x pin_y} {
@@ -119,24 +128,12 @@ if {[catch {
     }
 
     # Array to the inverting element: inn up to a, fb up to b
-    lassign [core_centre $cap_pin(inn)] inn_x inn_y
-    lassign [core_centre $res_n_pin(a)] a_x a_y
-    core_run metal2 $width $inn_x $inn_y $a_x $inn_y
-    core_run metal2 $width $a_x $inn_y $a_x $a_y
-    lassign [core_centre $cap_pin(fb)] fb_x fb_y
-    lassign [core_centre $res_n_pin(b)] b_x b_y
-    core_run metal2 $width $fb_x $fb_y $b_x $fb_y
-    core_run metal2 $width $b_x $fb_y $b_x $b_y
+    lassign [core_corner $width $cap_pin(inn) $res_n_pin(a)] inn_x inn_y a_x a_y
+    lassign [core_corner $width $cap_pin(fb) $res_n_pin(b)] fb_x fb_y b_x b_y
 
     # Array to the other element: inp down to a, vcm down to b
-    lassign [core_centre $cap_pin(inp)] inp_x inp_y
-    lassign [core_centre $res_p_pin(a)] pa_x pa_y
-    core_run metal2 $width $inp_x $inp_y $pa_x $inp_y
-    core_run metal2 $width $pa_x $inp_y $pa_x $pa_y
-    lassign [core_centre $cap_pin(vcm)] vcm_x vcm_y
-    lassign [core_centre $res_p_pin(b)] pb_x pb_y
-    core_run metal2 $width $vcm_x $vcm_y $pb_x $vcm_y
-    core_run metal2 $width $pb_x $vcm_y $pb_x $pb_y
+    lassign [core_corner $width $cap_pin(inp) $res_p_pin(a)] inp_x inp_y pa_x pa_y
+    lassign [core_corner $width $cap_pin(vcm) $res_p_pin(b)] vcm_x vcm_y pb_x pb_y
 
     # Inputs to the pair on metal3, each dropping to its metal2 pin at the op-amp's edge.
     # inn crosses fb and inp crosses vcm once each, at right angles.
