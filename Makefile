@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps charts sizing plots cap_array wire_loads layout layout_plot channel sim noise_schematic test pytest signoff clean
+.PHONY: all deps charts sizing plots cap_array wire_loads layout layout_plot datasheet_plots channel sim noise_schematic test pytest signoff clean
 
 all: charts sizing layout
 
@@ -64,6 +64,10 @@ noise_schematic: deps
 # Redraw the committed layout picture
 layout_plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py
+
+# Redraw the datasheet curves from fresh runs at every corner
+datasheet_plots: deps layout
+	$(PYTHON) doc/plot_datasheet.py
 
 pytest: charts
 	$(PYTHON) -m pytest -q tests

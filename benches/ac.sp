@@ -34,5 +34,10 @@ meas ac gain_100hz_db find gain at=100
 let target = gain_100hz_db - 3
 meas ac f_lower_hz when gain=target rise=1
 meas ac f_upper_hz when gain=target fall=last
+
+* write the gain curve for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata gain_vs_frequency.txt gain
 .endc
 .end

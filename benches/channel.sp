@@ -39,5 +39,10 @@ let gain_db = 20*log10(out_amp/in_amp)
 let out_dc = v(out)[0]
 echo "gain_db = $&gain_db"
 echo "out_dc_v = $&out_dc"
+
+* write the tone for the datasheet
+set wr_singlescale
+set wr_vecnames
+wrdata tone_transient.txt v(out) vdiff v(vcm)
 .endc
 .end

@@ -76,5 +76,12 @@ echo "g_p_s $noise_gp" >> noise_terms.txt
 echo "g_n_s $noise_gn" >> noise_terms.txt
 echo "c_unit_f $noise_cunit" >> noise_terms.txt
 echo "temperature_c $noise_temp" >> noise_terms.txt
+
+* Write the input noise density for the datasheet. The spectrum is the plot made
+* just before the totals, and it holds no pseudo-resistor term (noise_post.py adds that).
+setplot previous
+set wr_singlescale
+set wr_vecnames
+wrdata input_noise_density.txt inoise_spectrum
 .endc
 .end

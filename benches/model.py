@@ -1,0 +1,674 @@
+#!/usr/bin/env python3
+# Model bench
+"""Block runs at the corner, the model's parameters, and the model in Icarus.
+
+Every parameter comes from a block run or from the simulated netlist at the
+run's corner: the op-amp open loop inside the core, the capacitances read from
+the netlist with one simulated unit, the pseudo-resistor conductances in place,
+the op-amp's input noise, and the supply currents of the current path at the
+trim point and at the temperature and supply extremes. The transistor
+channel's gain at 100 Hz is simulated in its own deck and is never a parameter.
+"""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+from trim import (BenchError, SPICE_INIT, channel_deck, code_bits,  # noqa: E402
+                  operating_current, package_constant, parse_figures, run_deck)
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL = ROOT / "model"
+MODEL_SOURCES = ["trim_pkg.sv", "afe_channel.sv", "trim_tester.sv", "afe_model_tb.sv"]
+TRIM_BENCH_SOURCES = ["trim_pkg.sv", "afe_channel.sv", "trim_tester.sv", "trim_tb.sv"]
+CORE = "afe_core"
+MIM = "sky130_fd_pr__cap_mim_m3_1"
+UNIT_W_UM = 10.0
+UNIT_L_UM = 10.0
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6,
+            "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+# Nets of the core that the model's node equations name
+INPUT_NODES = ("inp", "inn")
+DRIVEN_NETS = ("in_p", "in_n", "fb", "out")
+
+# Grid of the current tables: segment codes, temperatures and supplies
+TABLE_CODES = (0, 1, 2, 4, 8)
+TABLE_TEMPS_C = (0.0, 27.0, 70.0)
+TABLE_SUPPLIES_V = (1.62, 1.8, 1.98)
+
+# Frequencies of the block runs
+CM_FREQUENCY_HZ = 100.0
+CONDUCTANCE_FREQUENCY_HZ = 10e-6
+NOISE_START_HZ = 1.0
+NOISE_STOP_HZ = 1000.0
+NO_POLE_HZ = 1e15
+
+
+def progress(message):
+    print(f"model: {message}", file=sys.stderr, flush=True)
+
+
+def spice_number(text):
+    """Read a SPICE number with an optional scale suffix."""
+    match = re.fullmatch(rf"({NUMBER})(meg|[tgkmunpfa])?[a-z]*", text.strip().lower())
+    if not match:
+        raise BenchError(f"not a SPICE number: {text!r}")
+    return float(match.group(1)) * SUFFIXES.get(match.group(2) or "", 1.0)
+
+
+# Netlist capacitances
+
+def read_subcircuits(text):
+    """Return {name: (ports, element lines)} with continuation lines joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split("$")[0].rstrip() if " $" in raw else raw.rstrip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        elif line.strip() and not line.lstrip().startswith("*"):
+            lines.append(line.strip())
+    subcircuits = {}
+    current = None
+    for line in lines:
+        words = line.split()
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            if current is not None:
+                raise BenchError(f"subcircuit {current[0]} has no .ends")
+            current = (words[1].lower(), [w.lower() for w in words[2:] if "=" not in w], [])
+        elif keyword == ".ends":
+            if current is None:
+                raise BenchError(".ends without .subckt")
+            subcircuits[current[0]] = (current[1], current[2])
+            current = None
+        elif current is not None:
+            current[2].append(line)
+    if current is not None:
+        raise BenchError(f"subcircuit {current[0]} has no .ends")
+    return subcircuits
+
+
+def instance_parameters(words):
+    return {key.lower(): value for key, value in
+            (word.split("=", 1) for word in words if "=" in word)}
+
+
+def flatten_capacitors(subcircuits, name, nets=None, prefix=""):
+    """List (net, net, kind, value) for every capacitor in a subcircuit, flattened.
+
+    kind is 'mim' (value is the number of 10 um x 10 um units) or 'c' (value in F).
+    """
+    if name not in subcircuits:
+        raise BenchError(f"the netlist has no subcircuit {name}")
+    ports, body = subcircuits[name]
+    nets = nets or {port: port for port in ports}
+
+    def net(local):
+        local = local.lower()
+        return nets.get(local, f"{prefix}{local}")
+
+    found = []
+    for line in body:
+        words = line.split()
+        head = words[0][0].lower()
+        if head == "c":
+            if len(words) < 4:
+                raise BenchError(f"capacitor line with no value: {line!r}")
+            found.append((net(words[1]), net(words[2]), "c", spice_number(words[3])))
+        elif head == "x":
+            plain = [w for w in words[1:] if "=" not in w]
+            model = plain[-1].lower()
+            terminals = plain[:-1]
+            if model == MIM:
+                parameters = instance_parameters(words[1:])
+                width = spice_number(parameters.get("w", "nan"))
+                length = spice_number(parameters.get("l", "nan"))
+                multiplier = spice_number(parameters.get("m", "1"))
+                if (width, length, multiplier) != (UNIT_W_UM, UNIT_L_UM, 1.0):
+                    raise BenchError(f"capacitor is not one 10 um x 10 um unit: {line!r}")
+                found.append((net(terminals[0]), net(terminals[1]), "mim", 1.0))
+            elif model in subcircuits:
+                child_ports = subcircuits[model][0]
+                if len(child_ports) != len(terminals):
+                    raise BenchError(f"{words[0]} connects {len(terminals)} nets to "
+                                     f"{model}, which has {len(child_ports)} ports")
+                mapping = {port: net(terminal) for port, terminal in zip(child_ports, terminals)}
+                found += flatten_capacitors(subcircuits, model, mapping,
+                                            f"{prefix}{words[0].lower()}/")
+    return found
+
+
+def node_capacitances(capacitors, unit_f):
+    """Capacitance from each input node to each neighbouring net, in F."""
+    table = {node: {} for node in INPUT_NODES}
+    for first, second, kind, value in capacitors:
+        farad = value * unit_f if kind == "mim" else value
+        for node, other in ((first, second), (second, first)):
+            if node in table and other != node:
+                table[node][other] = table[node].get(other, 0.0) + farad
+    for node in INPUT_NODES:
+        if not table[node]:
+            raise BenchError(f"the core netlist has no capacitor on {node}")
+    return table
+
+
+def unit_counts(capacitors):
+    counts = {}
+    for first, second, kind, _ in capacitors:
+        if kind == "mim":
+            key = tuple(sorted((first, second)))
+            counts[key] = counts.get(key, 0) + 1
+    return counts
+
+
+# Block decks
+
+def supply_lines():
+    return ["VDDA vdda 0 {vdd}", "VDDB vddb 0 {vdd}",
+            "VREFSRC vref_src 0 0.5", "RREF vref_src vref 1k"]
+
+
+def trim_lines(code, level="{vdd}"):
+    lines = []
+    for bit, value in enumerate(code_bits(code)):
+        lines.append(f"VTRIM{bit} trim_source{bit} 0 {level if value else 0}")
+        lines.append(f"RTRIM{bit} trim_source{bit} trim{bit} 1k")
+    return lines
+
+
+def electrode_lines(noisy=True):
+    flag = "" if noisy else " noisy=0"
+    return ["VSP src_p 0 0", "VSN src_n 0 0",
+            f"REP src_p in_p 100k{flag}", "CEP src_p in_p 10n",
+            f"REN src_n in_n 100k{flag}", "CEN src_n in_n 10n"]
+
+
+def open_loop_deck(header, netlist):
+    """Core with its loop open for AC, biased by the bias chain at mid code."""
+    lines = ["* model block run, op-amp open loop in the core",
+             f".include {header}", f".include {netlist}",
+             f".include {ROOT / 'cells' / 'bias_gen.sp'}"]
+    lines += supply_lines() + trim_lines(8) + electrode_lines(noisy=False)
+    lines += [
+        "Xbias vddb 0 vref idac icm bias_gen",
+        "Xdac vddb 0 idac dac_out trim0 trim1 trim2 trim3 trim_dac",
+        "VIBIAS dac_out ibias 0",
+        "Xcm 0 icm vcm cm_bias",
+        "Xcore vdda 0 in_p in_n vcm ibias out fb mid_p mid_n afe_core",
+        "Xwells 0 mid_p vcm mid_n fb well_diodes",
+        "CLOAD out 0 2p",
+        "* The inductor holds out at fb for DC only, so the AC loop is open down to 10 uHz.",
+        "LFB out fb 1e18",
+        "CFB fb drive 1",
+        "VT drive 0 0",
+        f"VUNIT unit 0 0",
+        f"XUNIT unit 0 {MIM} w={UNIT_W_UM:g} l={UNIT_L_UM:g}",
+        ".nodeset v(xcore.inp)=0.35 v(xcore.inn)=0.35 v(out)=0.35 v(fb)=0.35",
+        "+ v(mid_p)=0.35 v(mid_n)=0.35 v(xbias.vr)=0.5 v(vcm)=0.35",
+        "+ v(ibias)={vdd-1.05} v(xcore.tail)=1.35 v(xcore.o1)=0.65 v(xcore.mir)=0.65",
+        ".control",
+        "op",
+        "let ibias_dc = i(vibias)",
+        "let vcm_dc = v(vcm)",
+        "let vref_dc = v(vref)",
+        "let out_dc = v(out)",
+        'echo "ibias_a = $&ibias_dc"',
+        'echo "vcm_v = $&vcm_dc"',
+        'echo "vref_v = $&vref_dc"',
+        'echo "out_dc_v = $&out_dc"',
+        "",
+        "* unit capacitor",
+        "alter vunit ac = 1",
+        "ac lin 1 1k 1k",
+        "let c_unit = imag(-i(vunit)) / (2 * pi * 1k)",
+        'echo "c_unit_f = $&c_unit"',
+        "alter vunit ac = 0",
+        "",
+        "* open-loop gain, drive on fb",
+        "alter vt ac = 1",
+        "ac dec 10 0.1 100meg",
+        "let a_ol = v(out) / (v(xcore.inp) - v(xcore.inn))",
+        "let a_re = real(a_ol)",
+        "let a_im = imag(a_ol)",
+        "wrdata open_loop.txt a_re a_im",
+        "",
+        "* op-amp input noise, output noise over the open-loop gain",
+        f"ac dec 10 {NOISE_START_HZ:g} {NOISE_STOP_HZ:g}",
+        "let a_mag = abs(v(out) / (v(xcore.inp) - v(xcore.inn)))",
+        "wrdata noise_gain.txt a_mag",
+        "option sparse",
+        f"noise v(out) vt dec 10 {NOISE_START_HZ:g} {NOISE_STOP_HZ:g}",
+        "setplot previous",
+        "wrdata output_noise.txt onoise_spectrum",
+        "alter vt ac = 0",
+    ]
+    # Common-mode drive, as in the closed loop where both inputs follow each other
+    lines += ["", "* common-mode drive on every input-side net",
+              "alter vsp ac = 1", "alter vsn ac = 1", "alter vt ac = 1",
+              f"ac lin 1 {CM_FREQUENCY_HZ:g} {CM_FREQUENCY_HZ:g}"]
+    lines += echo_voltages("cm")
+    lines += ["alter vsn ac = 0", "alter vt ac = 0", "",
+              "* conductance of each pseudo-resistor in place, one input driven at a time",
+              f"ac lin 1 {CONDUCTANCE_FREQUENCY_HZ:g} {CONDUCTANCE_FREQUENCY_HZ:g}"]
+    lines += echo_voltages("gp")
+    lines += ["alter vsp ac = 0", "alter vsn ac = 1",
+              f"ac lin 1 {CONDUCTANCE_FREQUENCY_HZ:g} {CONDUCTANCE_FREQUENCY_HZ:g}"]
+    lines += echo_voltages("gn")
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def pair_deck(header, netlist):
+    """Core with its loop closed and a test current in one pair half's drain.
+
+    The loop answers the drain current with a differential step at the gates, as it does
+    the pair's own noise, so the capacitance between the two gates shows at its true level.
+    """
+    lines = ["* model block run, the input pair's capacitance in the closed core",
+             f".include {header}", f".include {netlist}",
+             f".include {ROOT / 'cells' / 'bias_gen.sp'}"]
+    lines += supply_lines() + trim_lines(8) + electrode_lines(noisy=False)
+    lines += [
+        "Xbias vddb 0 vref idac icm bias_gen",
+        "Xdac vddb 0 idac ibias trim0 trim1 trim2 trim3 trim_dac",
+        "Xcm 0 icm vcm cm_bias",
+        "Xcore vdda 0 in_p in_n vcm ibias out out mid_p mid_n afe_core",
+        "Xwells 0 mid_p vcm mid_n out well_diodes",
+        "CLOAD out 0 2p",
+        "IPAIR xcore.tail xcore.mir dc 0 ac 1n",
+        ".nodeset v(xcore.inp)=0.35 v(xcore.inn)=0.35 v(out)=0.35",
+        "+ v(mid_p)=0.35 v(mid_n)=0.35 v(xbias.vr)=0.5 v(vcm)=0.35",
+        "+ v(ibias)={vdd-1.05} v(xcore.tail)=1.35 v(xcore.o1)=0.65 v(xcore.mir)=0.65",
+        ".control",
+        "op",
+        f"ac lin 1 {CM_FREQUENCY_HZ:g} {CM_FREQUENCY_HZ:g}",
+    ]
+    lines += echo_voltages("pair", {**PROBED_NETS, "fb": "out"})
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+PROBED_NETS = {"in_p": "in_p", "in_n": "in_n", "fb": "fb", "out": "out",
+               "vcm": "vcm", "inp": "xcore.inp", "inn": "xcore.inn"}
+
+
+def echo_voltages(tag, nets=None):
+    lines = []
+    for name, node in (nets or PROBED_NETS).items():
+        lines += [f"let {tag}_{name}_re = real(v({node}))",
+                  f"let {tag}_{name}_im = imag(v({node}))",
+                  f'echo "{tag}_{name}_re = $&{tag}_{name}_re"',
+                  f'echo "{tag}_{name}_im = $&{tag}_{name}_im"']
+    return lines
+
+
+def current_deck(header, netlist):
+    """Channel supply currents over the table's codes, temperatures and supplies."""
+    lines = ["* model block run, supply currents of the channel",
+             f".include {header}", f".include {netlist}",
+             f".include {ROOT / 'cells' / 'afe_channel.sp'}",
+             f".include {ROOT / 'cells' / 'bias_gen.sp'}",
+             f".include {ROOT / 'benches' / 'channel_supplies.sp'}"]
+    lines += trim_lines(8) + electrode_lines()
+    lines += ["XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 afe_channel",
+              "CLOAD out 0 2p",
+              f".include {ROOT / 'benches' / 'channel_nodeset.sp'}",
+              ".control"]
+    for temp_c in TABLE_TEMPS_C:
+        lines.append(f"option temp = {temp_c:g}")
+        for supply in TABLE_SUPPLIES_V:
+            lines += [f"alter vdda dc = {supply:g}", f"alter vddb dc = {supply:g}"]
+            for code in TABLE_CODES:
+                for bit, value in enumerate(code_bits(code)):
+                    lines.append(f"alter vtrim{bit} dc = {supply if value else 0:g}")
+                tag = f"c{code}_t{TABLE_TEMPS_C.index(temp_c)}_v{TABLE_SUPPLIES_V.index(supply)}"
+                lines += ["op",
+                          f"let ia_{tag} = -i(vdda)",
+                          f"let ib_{tag} = -i(vddb)",
+                          f'echo "ia_{tag} = $&ia_{tag}"',
+                          f'echo "ib_{tag} = $&ib_{tag}"']
+    # Confirm the trim point's mid-code operating point with a short transient
+    lines += ["option temp = 27", "alter vdda dc = 1.8", "alter vddb dc = 1.8"]
+    for bit, value in enumerate(code_bits(8)):
+        lines.append(f"alter vtrim{bit} dc = {1.8 if value else 0:g}")
+    lines += ["tran 1u 200u",
+              "meas tran ia_tran_avg avg i(vdda) from=100u to=200u",
+              "let ia_tran = -ia_tran_avg",
+              'echo "ia_tran = $&ia_tran"',
+              ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def channel_gain_deck(header, netlist):
+    """Transistor channel at mid code, 100 Hz, differential drive through the electrodes."""
+    lines = ["* model bench, transistor channel gain at 100 Hz",
+             f".include {header}", f".include {netlist}",
+             f".include {ROOT / 'cells' / 'afe_channel.sp'}",
+             f".include {ROOT / 'cells' / 'bias_gen.sp'}",
+             f".include {ROOT / 'benches' / 'channel_supplies.sp'}",
+             f".include {ROOT / 'benches' / 'mid_code.sp'}",
+             "VSRCP src_p 0 dc 0 ac 0.5",
+             "VSRCN src_n 0 dc 0 ac 0.5 180",
+             "REP src_p in_p 100k", "CEP src_p in_p 10n",
+             "REN src_n in_n 100k", "CEN src_n in_n 10n",
+             "XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 afe_channel",
+             "CLOAD out 0 2p",
+             f".include {ROOT / 'benches' / 'channel_nodeset.sp'}",
+             ".control", "op", "ac lin 1 100 100",
+             "let channel_gain = vdb(out)",
+             'echo "channel_gain_db = $&channel_gain"',
+             ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# Parameters from the block runs
+
+def read_columns(path, columns):
+    """Rows of a wrdata file, each with the given number of numbers."""
+    if not path.is_file():
+        raise BenchError(f"{path.name}: missing, so its analysis did not run")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        fields = line.split()
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise BenchError(f"{path.name}:{number}: not numbers: {line!r}") from None
+        if len(values) != columns or not all(math.isfinite(v) for v in values):
+            raise BenchError(f"{path.name}:{number}: expected {columns} finite numbers")
+        rows.append(values)
+    if len(rows) < 3:
+        raise BenchError(f"{path.name}: only {len(rows)} points")
+    return rows
+
+
+def open_loop_parameters(rows):
+    """A0, dominant pole and second pole from the open-loop response.
+
+    rows hold frequency, real, frequency, imaginary (wrdata's layout).
+    """
+    points = [(row[0], complex(row[1], row[3])) for row in rows]
+    points.sort()
+    a0 = abs(points[0][1])
+    if a0 < 10:
+        raise BenchError(f"open-loop gain at {points[0][0]:g} Hz is only {a0:.3g}")
+
+    def crossing(level):
+        for (f1, g1), (f2, g2) in zip(points, points[1:]):
+            if abs(g1) >= level > abs(g2):
+                fraction = math.log(abs(g1) / level) / math.log(abs(g1) / abs(g2))
+                return f1 * (f2 / f1) ** fraction, g1, g2, fraction
+        raise BenchError(f"open-loop gain never falls through {level:.4g}")
+
+    pole_1, _, _, _ = crossing(a0 / math.sqrt(2))
+    gbw, g1, g2, fraction = crossing(1.0)
+    phase = math.degrees(math.atan2(g1.imag, g1.real) * (1 - fraction)
+                         + math.atan2(g2.imag, g2.real) * fraction)
+    # Take any lag beyond the dominant pole's as one more pole. Where the Miller zero
+    # gives back more phase than the higher poles take, there is none to take.
+    lag = -phase - math.degrees(math.atan(gbw / pole_1))
+    if not lag < 90.0:
+        raise BenchError(f"phase at the unity-gain frequency ({phase:.1f} deg) "
+                         f"leaves no phase margin")
+    pole_2 = gbw / math.tan(math.radians(lag)) if lag > 0.5 else NO_POLE_HZ
+    return {"a0": a0, "pole_1_hz": pole_1, "gbw_hz": gbw, "pole_2_hz": pole_2}
+
+
+def noise_parameters(gain_rows, noise_rows):
+    """White floor and flicker coefficient of the op-amp's input noise, S = W + K / f."""
+    gains = {round(row[0], 6): row[1] for row in gain_rows}
+    samples = []
+    for frequency, density in ((row[0], row[1]) for row in noise_rows):
+        gain = gains.get(round(frequency, 6))
+        if gain is None or gain <= 0:
+            raise BenchError(f"no open-loop gain at {frequency:g} Hz for the noise")
+        samples.append((frequency, (density / gain) ** 2))
+    # Least squares of S on (1, 1/f), weighted by 1/S so both ends count
+    s11 = s12 = s22 = b1 = b2 = 0.0
+    for frequency, power in samples:
+        weight = 1.0 / power ** 2
+        s11 += weight
+        s12 += weight / frequency
+        s22 += weight / frequency ** 2
+        b1 += weight * power
+        b2 += weight * power / frequency
+    determinant = s11 * s22 - s12 ** 2
+    white = (b1 * s22 - b2 * s12) / determinant
+    flicker = (s11 * b2 - s12 * b1) / determinant
+    if white <= 0 or flicker <= 0:
+        raise BenchError(f"input noise fits no white floor and flicker term "
+                         f"(W = {white:.3g}, K = {flicker:.3g})")
+    worst = max(abs((white + flicker / f) / p - 1) for f, p in samples)
+    return {"white_v2_hz": white, "flicker_v2": flicker, "fit_error": worst}
+
+
+def voltages(figures, tag):
+    return {name: complex(figures[f"{tag}_{name}_re"], figures[f"{tag}_{name}_im"])
+            for name in PROBED_NETS}
+
+
+def rest_capacitance(neighbours, node, volts):
+    """Capacitance of the node beyond its modelled neighbours, from KCL under drive."""
+    modelled = sum(c * (volts[net] - volts[node]) for net, c in neighbours.items()
+                   if net in DRIVEN_NETS)
+    return (modelled / volts[node]).real
+
+
+def pair_capacitance(neighbours, node, other, volts, rest_f):
+    """Capacitance between the two gates, from KCL at one node under a drain test current."""
+    modelled = sum(c * (volts[net] - volts[node]) for net, c in neighbours.items()
+                   if net in DRIVEN_NETS)
+    return ((modelled - rest_f * volts[node]) / (volts[node] - volts[other])).real
+
+
+def conductance(neighbours, node, far_end, volts, rest_f, frequency):
+    """Conductance between an input node and its far end, from KCL at that node."""
+    omega = 2 * math.pi * frequency
+    inflow = sum(1j * omega * c * (volts[net] - volts[node])
+                 for net, c in neighbours.items() if net in DRIVEN_NETS)
+    outflow = 1j * omega * rest_f * volts[node]
+    return ((outflow - inflow) / (volts[far_end] - volts[node])).real
+
+
+def group_node(neighbours, same, cross):
+    return {"in": neighbours.get(same, 0.0), "cross": neighbours.get(cross, 0.0),
+            "feedback": neighbours.get("fb", 0.0) + neighbours.get("out", 0.0),
+            "modelled": sum(c for n, c in neighbours.items() if n in DRIVEN_NETS)}
+
+
+def current_tables(figures):
+    tables = {}
+    for rail in ("ia", "ib"):
+        for code in TABLE_CODES:
+            for ti in range(len(TABLE_TEMPS_C)):
+                for vi in range(len(TABLE_SUPPLIES_V)):
+                    value = figures[f"{rail}_c{code}_t{ti}_v{vi}"] * 1e6
+                    if not 0.0 < value < 100.0:
+                        raise BenchError(f"{rail} at code {code}, {TABLE_TEMPS_C[ti]:g} C, "
+                                         f"{TABLE_SUPPLIES_V[vi]:g} V is {value:.4g} uA")
+                    tables[(rail, code, ti, vi)] = value
+    return tables
+
+
+def package_text(corner, parameters, tables):
+    """The corner's parameter package, written for the model."""
+    lines = [f"// Model parameters at corner {corner}",
+             "// Written by benches/model.py from the block runs of this corner; do not edit.",
+             "package afe_corner_pkg;", "",
+             f'  localparam string CORNER = "{corner}";']
+    for name, value in parameters.items():
+        if isinstance(value, int):
+            lines.append(f"  localparam int {name} = {value};")
+        else:
+            lines.append(f"  localparam real {name} = {value:.9e};")
+    lines += ["",
+              "  // Supply current at the table's codes, temperatures and supplies, uA",
+              "  function automatic real table_ua(input int rail, input int code_index,",
+              "                                   input int temp_index, input int vdd_index);",
+              "    case (((rail * 5 + code_index) * 3 + temp_index) * 3 + vdd_index)"]
+    for (rail, code, ti, vi), value in sorted(tables.items()):
+        key = (((0 if rail == "ia" else 1) * 5 + TABLE_CODES.index(code)) * 3 + ti) * 3 + vi
+        lines.append(f"      {key}: return {value:.9e};")
+    lines += ["      default: return -1.0;", "    endcase", "  endfunction", "",
+              "endpackage", ""]
+    return "\n".join(lines)
+
+
+# Icarus
+
+def run_icarus(directory, sources, top, plusargs, name):
+    binary = directory / f"{name}.vvp"
+    command = ["iverilog", "-g2012", "-s", top, "-o", str(binary),
+               str(directory / "afe_corner_pkg.sv")] + [str(MODEL / s) for s in sources]
+    result = subprocess.run(command, capture_output=True, text=True, timeout=300)
+    (directory / f"{name}_compile.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"iverilog failed on {name}: {(result.stdout + result.stderr).strip()[:800]}")
+    result = subprocess.run(["vvp", "-n", str(binary)] + plusargs, capture_output=True,
+                            text=True, timeout=1800)
+    log = result.stdout + result.stderr
+    (directory / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"(?im)^(error|fatal)", log):
+        raise BenchError(f"{name} failed in Icarus: {log.strip()[-800:]}")
+    return log
+
+
+def main():
+    try:
+        header = Path(os.environ["SIGNOFF_HEADER"])
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        directory = Path(os.environ["SIGNOFF_DIR"])
+        corner = os.environ["SIGNOFF_CORNER"]
+        corner_temp = float(os.environ["SIGNOFF_TEMP"])
+        corner_vdd = float(os.environ["SIGNOFF_VDD"])
+    except KeyError as missing:
+        raise BenchError(f"environment variable {missing} is not set") from None
+    (directory / ".spiceinit").write_text(SPICE_INIT)
+    package = (MODEL / "trim_pkg.sv").read_text()
+    trim_temp = package_constant(package, "TRIM_TEMP_C")
+    trim_vdd = package_constant(package, "TRIM_VDD_V")
+    if (trim_temp, trim_vdd) != (TABLE_TEMPS_C[1], TABLE_SUPPLIES_V[1]):
+        raise BenchError("the current table's middle point is not the trim point")
+
+    # Read the core's capacitors from the simulated netlist
+    capacitors = flatten_capacitors(read_subcircuits(netlist.read_text()), CORE)
+    counts = unit_counts(capacitors)
+    progress("units: " + ", ".join(f"{a}-{b} {n}" for (a, b), n in sorted(counts.items())
+                                    if "inp" in (a, b) or "inn" in (a, b)))
+
+    # Run the op-amp open loop, its noise, and the input nodes in place
+    log = run_deck(directory, "open_loop", open_loop_deck(header, netlist))
+    names = ["ibias_a", "vcm_v", "vref_v", "out_dc_v", "c_unit_f"]
+    names += [f"{tag}_{net}_{part}" for tag in ("cm", "gp", "gn")
+              for net in PROBED_NETS for part in ("re", "im")]
+    figures = parse_figures(log, names)
+    unit_f = figures["c_unit_f"]
+    if not 50e-15 < unit_f < 500e-15:
+        raise BenchError(f"unit capacitance {unit_f:g} F is not about 200 fF")
+    table = node_capacitances(capacitors, unit_f)
+    open_loop = open_loop_parameters(read_columns(directory / "open_loop.txt", 4))
+    noise = noise_parameters(read_columns(directory / "noise_gain.txt", 2),
+                             read_columns(directory / "output_noise.txt", 2))
+
+    cm = voltages(figures, "cm")
+    rest_p = rest_capacitance(table["inp"], "inp", cm)
+    rest_n = rest_capacitance(table["inn"], "inn", cm)
+    g_p = conductance(table["inp"], "inp", "vcm", voltages(figures, "gp"), rest_p,
+                      CONDUCTANCE_FREQUENCY_HZ)
+    g_n = conductance(table["inn"], "inn", "fb", voltages(figures, "gn"), rest_n,
+                      CONDUCTANCE_FREQUENCY_HZ)
+    log = run_deck(directory, "input_pair", pair_deck(header, netlist))
+    pair_figures = parse_figures(log, [f"pair_{net}_{part}" for net in PROBED_NETS
+                                       for part in ("re", "im")])
+    c_pair = pair_capacitance(table["inn"], "inn", "inp", voltages(pair_figures, "pair"), rest_n)
+    if not 0.0 < c_pair < 50e-12:
+        raise BenchError(f"capacitance between the gates is {c_pair:g} F, outside 0 to 50 pF")
+    node_p = group_node(table["inp"], "in_p", "in_n")
+    node_n = group_node(table["inn"], "in_n", "in_p")
+    for label, value in (("rest of inp", rest_p), ("rest of inn", rest_n)):
+        if not 0.0 < value < 50e-12:
+            raise BenchError(f"{label} is {value:g} F, outside 0 to 50 pF")
+    for label, value in (("G_p", g_p), ("G_n", g_n)):
+        if not 0.0 < value < 1e-9:
+            raise BenchError(f"{label} is {value:g} S, outside 0 to 1 nS")
+
+    # Run the current path over codes, temperatures and supplies
+    log = run_deck(directory, "currents", current_deck(header, netlist))
+    names = [f"{rail}_c{code}_t{ti}_v{vi}" for rail in ("ia", "ib") for code in TABLE_CODES
+             for ti in range(3) for vi in range(3)] + ["ia_tran"]
+    current_figures = parse_figures(log, names)
+    tables = current_tables(current_figures)
+    op_mid = tables[("ia", 8, 1, 1)]
+    tran_mid = current_figures["ia_tran"] * 1e6
+    if abs(tran_mid - op_mid) > 0.01 * op_mid:
+        raise BenchError(f"mid-code operating point {op_mid:.4f} uA and transient "
+                         f"{tran_mid:.4f} uA disagree")
+
+    # Run the transistor channel at 100 Hz
+    log = run_deck(directory, "channel_gain", channel_gain_deck(header, netlist))
+    transistor_gain_db = parse_figures(log, ["channel_gain_db"])["channel_gain_db"]
+
+    # Write the corner's parameter package
+    parameters = {
+        "TEMP_C": corner_temp,
+        "VDD_V": corner_vdd,
+        "C_UNIT_F": unit_f,
+        "N_IN_P": counts.get(("in_p", "inp"), 0),
+        "N_IN_N": counts.get(("in_n", "inn"), 0),
+        "N_F_N": counts.get(("fb", "inn"), 0) + counts.get(("inn", "out"), 0),
+        "C_IN_P_F": node_p["in"], "C_CROSS_P_F": node_p["cross"],
+        "C_FB_P_F": node_p["feedback"], "C_NODE_P_F": node_p["modelled"] + rest_p + c_pair,
+        "C_IN_N_F": node_n["in"], "C_CROSS_N_F": node_n["cross"],
+        "C_FB_N_F": node_n["feedback"], "C_NODE_N_F": node_n["modelled"] + rest_n + c_pair,
+        "C_PAIR_F": c_pair,
+        "G_P_S": g_p, "G_N_S": g_n,
+        "A0": open_loop["a0"], "POLE_1_HZ": open_loop["pole_1_hz"],
+        "POLE_2_HZ": open_loop["pole_2_hz"],
+        "NOISE_WHITE_V2_HZ": noise["white_v2_hz"], "NOISE_FLICKER_V2": noise["flicker_v2"],
+        "VCM_OVER_VREF": figures["vcm_v"] / figures["vref_v"],
+    }
+    (directory / "afe_corner_pkg.sv").write_text(package_text(corner, parameters, tables))
+    progress(f"A0 {20 * math.log10(open_loop['a0']):.1f} dB, GBW {open_loop['gbw_hz']:.4g} Hz, "
+             f"Cunit {unit_f * 1e15:.2f} fF, Cpair {c_pair * 1e12:.3f} pF, Gp {g_p:.3g} S, Gn {g_n:.3g} S, "
+             f"noise fit within {100 * noise['fit_error']:.0f}%")
+
+    # Run the model and its trim procedure in Icarus
+    plusargs = [f"+temp_c={corner_temp:g}", f"+vdd_v={corner_vdd:g}"]
+    model_log = run_icarus(directory, MODEL_SOURCES, "afe_model_tb", plusargs, "model")
+    model = parse_figures(model_log, ["model_gain_db", "model_f_lower_hz", "model_f_upper_hz",
+                                      "model_noise_uv", "model_code", "model_opamp_current_ua",
+                                      "model_total_current_ua"])
+
+    # Run the transistors at the model's code, held at the corner
+    code = int(model["model_code"])
+    log = run_deck(directory, "trimmed_current", channel_deck(header, netlist, code, "current"))
+    transistor_current, _ = operating_current(log)
+    current_error_pct = 100 * (model["model_opamp_current_ua"] - transistor_current) / transistor_current
+
+    print(f"transistor_gain_db = {transistor_gain_db:.6g}")
+    print(f"transistor_trimmed_current_ua = {transistor_current:.6g}")
+    print(f"trim_current_error_pct = {current_error_pct:.6g}")
+    for name, value in model.items():
+        print(f"{name} = {value:.6g}")
+    print(f"gain_error_db = {model['model_gain_db'] - transistor_gain_db:.6g}")
+    print(f"open_loop_gain_db = {20 * math.log10(open_loop['a0']):.6g}")
+    print(f"gbw_hz = {open_loop['gbw_hz']:.6g}")
+    print(f"ibias_ua = {figures['ibias_a'] * 1e6:.6g}")
+    print(f"mid_code_current_ua = {op_mid:.6g}")
+    print(f"g_n_s = {g_n:.6g}")
+    print(f"feedback_units = {parameters['N_F_N']}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, OSError, subprocess.SubprocessError, ValueError) as error:
+        print(f"model: error: {error}", file=sys.stderr)
+        sys.exit(1)
