@@ -17,6 +17,13 @@ package trim_pkg;
   // 8 % less 2.5 % for temperature and 1.0 % for supply.
   localparam real TRIM_TEST_PCT    = 4.5;
 
+  // Ratio screen limit, above the worst ratio error that DAC mismatch of 3 sigma gives
+  localparam real TRIM_RATIO_PCT   = 3.0;
+
+  // Tester timing per reading: settling after a code change, then the measurement
+  localparam real TRIM_SETTLE_US   = 1000.0;
+  localparam real TRIM_MEASURE_US  = 2000.0;
+
   // Compute the code from the mid-code current
   function automatic int trim_code(input real i_mid_ua);
     real exact;
@@ -40,6 +47,23 @@ package trim_pkg;
     real error_pct;
     error_pct = 100.0 * (i_trimmed_ua - TRIM_TARGET_UA) / TRIM_TARGET_UA;
     return (error_pct <= TRIM_TEST_PCT) && (error_pct >= -TRIM_TEST_PCT);
+  endfunction
+
+  // Compare the two readings with the DAC's unit count. A leak on VDDA adds to both
+  // readings and pulls their ratio towards one, so it shows at codes away from mid code.
+  function automatic real trim_ratio_error_pct(input real i_mid_ua, input real i_trimmed_ua,
+                                               input int code);
+    real expected_ua;
+    expected_ua = i_mid_ua * real'(TRIM_N0 + code) / real'(TRIM_N0 + TRIM_MID_CODE);
+    return 100.0 * (i_trimmed_ua - expected_ua) / expected_ua;
+  endfunction
+
+  function automatic bit trim_ratio_ok(input real i_mid_ua, input real i_trimmed_ua,
+                                       input int code);
+    real error_pct;
+    if (!(i_mid_ua > 0.0)) return 1'b0;
+    error_pct = trim_ratio_error_pct(i_mid_ua, i_trimmed_ua, code);
+    return (error_pct <= TRIM_RATIO_PCT) && (error_pct >= -TRIM_RATIO_PCT);
   endfunction
 
 endpackage
