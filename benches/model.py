@@ -18,7 +18,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 from trim import (BenchError, SPICE_INIT, channel_deck, code_bits,  # noqa: E402
-                  operating_current, package_constant, parse_figures, run_deck)
+                  operating_current, package_constant, parse_figures, retarget_header,
+                  run_deck)
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
@@ -307,9 +308,14 @@ def echo_voltages(tag, nets=None):
     return lines
 
 
-def current_deck(header, netlist):
-    """Channel supply currents over the table's codes, temperatures and supplies."""
-    lines = ["* model block run, supply currents of the channel",
+def current_deck(header, netlist, temp_index, vdd_index, codes=TABLE_CODES, gmin=None):
+    """Channel supply currents over the table's codes at one temperature and supply.
+
+    Each point is its own deck with its own header, so the node sets follow the supply.
+    """
+    supply = TABLE_SUPPLIES_V[vdd_index]
+    lines = [f"* model block run, supply currents at {TABLE_TEMPS_C[temp_index]:g} C "
+             f"and {supply:g} V",
              f".include {header}", f".include {netlist}",
              f".include {ROOT / 'cells' / 'afe_channel.sp'}",
              f".include {ROOT / 'cells' / 'bias_gen.sp'}",
@@ -319,28 +325,29 @@ def current_deck(header, netlist):
               "CLOAD out 0 2p",
               f".include {ROOT / 'benches' / 'channel_nodeset.sp'}",
               ".control"]
-    for temp_c in TABLE_TEMPS_C:
-        lines.append(f"option temp = {temp_c:g}")
-        for supply in TABLE_SUPPLIES_V:
-            lines += [f"alter vdda dc = {supply:g}", f"alter vddb dc = {supply:g}"]
-            for code in TABLE_CODES:
-                for bit, value in enumerate(code_bits(code)):
-                    lines.append(f"alter vtrim{bit} dc = {supply if value else 0:g}")
-                tag = f"c{code}_t{TABLE_TEMPS_C.index(temp_c)}_v{TABLE_SUPPLIES_V.index(supply)}"
-                lines += ["op",
-                          f"let ia_{tag} = -i(vdda)",
-                          f"let ib_{tag} = -i(vddb)",
-                          f'echo "ia_{tag} = $&ia_{tag}"',
-                          f'echo "ib_{tag} = $&ib_{tag}"']
+    if gmin is not None:
+        lines.append(f"option gmin = {gmin:g}")
+    for code in codes:
+        for bit, value in enumerate(code_bits(code)):
+            lines.append(f"alter vtrim{bit} dc = {supply if value else 0:g}")
+        tag = f"c{code}_t{temp_index}_v{vdd_index}"
+        lines += ["op",
+                  f"let ia_{tag} = -i(vdda)",
+                  f"let ib_{tag} = -i(vddb)",
+                  f"let out_{tag} = v(out)",
+                  f'echo "ia_{tag} = $&ia_{tag}"',
+                  f'echo "ib_{tag} = $&ib_{tag}"',
+                  f'echo "out_{tag} = $&out_{tag}"']
     # Confirm the trim point's mid-code operating point with a short transient
-    lines += ["option temp = 27", "alter vdda dc = 1.8", "alter vddb dc = 1.8"]
-    for bit, value in enumerate(code_bits(8)):
-        lines.append(f"alter vtrim{bit} dc = {1.8 if value else 0:g}")
-    lines += ["tran 1u 200u",
-              "meas tran ia_tran_avg avg i(vdda) from=100u to=200u",
-              "let ia_tran = -ia_tran_avg",
-              'echo "ia_tran = $&ia_tran"',
-              ".endc", ".end", ""]
+    if gmin is None and (TABLE_TEMPS_C[temp_index], supply) == (TABLE_TEMPS_C[1],
+                                                                 TABLE_SUPPLIES_V[1]):
+        for bit, value in enumerate(code_bits(8)):
+            lines.append(f"alter vtrim{bit} dc = {supply if value else 0:g}")
+        lines += ["tran 1u 200u",
+                  "meas tran ia_tran_avg avg i(vdda) from=100u to=200u",
+                  "let ia_tran = -ia_tran_avg",
+                  'echo "ia_tran = $&ia_tran"']
+    lines += [".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -483,6 +490,11 @@ def group_node(neighbours, same, cross):
             "modelled": sum(c for n, c in neighbours.items() if n in DRIVEN_NETS)}
 
 
+def sane_point(figures, tag):
+    """OUT must rest near VCM and I(VDDA) must be a few uA at a true operating point."""
+    return 0.2 < figures[f"out_{tag}"] < 0.5 and 1e-6 < figures[f"ia_{tag}"] < 100e-6
+
+
 def current_tables(figures):
     tables = {}
     for rail in ("ia", "ib"):
@@ -600,10 +612,34 @@ def main():
             raise BenchError(f"{label} is {value:g} S, outside 0 to 1 nS")
 
     # Run the current path over codes, temperatures and supplies
-    log = run_deck(directory, "currents", current_deck(header, netlist))
-    names = [f"{rail}_c{code}_t{ti}_v{vi}" for rail in ("ia", "ib") for code in TABLE_CODES
-             for ti in range(3) for vi in range(3)] + ["ia_tran"]
-    current_figures = parse_figures(log, names)
+    current_figures = {}
+    header_text = header.read_text()
+    for ti, temp_c in enumerate(TABLE_TEMPS_C):
+        for vi, supply in enumerate(TABLE_SUPPLIES_V):
+            point_header = directory / f"header_t{ti}_v{vi}.spice"
+            point_header.write_text(retarget_header(header_text, temp_c, supply))
+            log = run_deck(directory, f"currents_t{ti}_v{vi}",
+                           current_deck(point_header, netlist, ti, vi))
+            names = [f"{kind}_c{code}_t{ti}_v{vi}" for kind in ("ia", "ib", "out")
+                     for code in TABLE_CODES]
+            names += ["ia_tran"] if (ti, vi) == (1, 1) else []
+            figures_here = parse_figures(log, names)
+            for code in TABLE_CODES:
+                tag = f"c{code}_t{ti}_v{vi}"
+                if sane_point(figures_here, tag):
+                    continue
+                # Newton can settle on a false point at the TOhm input nodes. The supply
+                # currents do not hang on those nodes' femtoamp paths, so the point is
+                # solved again with gmin at 1e-15 S.
+                progress(f"false operating point at {tag}, solved again with gmin 1e-15 S")
+                log = run_deck(directory, f"currents_{tag}_gmin",
+                               current_deck(point_header, netlist, ti, vi, (code,), 1e-15))
+                figures_here.update(parse_figures(log, [f"{kind}_{tag}"
+                                                        for kind in ("ia", "ib", "out")]))
+                if not sane_point(figures_here, tag):
+                    raise BenchError(f"no true operating point at {tag}: OUT rests at "
+                                     f"{figures_here['out_' + tag]:.4g} V")
+            current_figures.update(figures_here)
     tables = current_tables(current_figures)
     op_mid = tables[("ia", 8, 1, 1)]
     tran_mid = current_figures["ia_tran"] * 1e6

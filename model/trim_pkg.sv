@@ -20,9 +20,10 @@ package trim_pkg;
   // Ratio screen limit, above the worst ratio error that DAC mismatch of 3 sigma gives
   localparam real TRIM_RATIO_PCT   = 3.0;
 
-  // Tester timing per reading: settling after a code change, then the measurement
-  localparam real TRIM_SETTLE_US   = 1000.0;
-  localparam real TRIM_MEASURE_US  = 2000.0;
+  // Tester timing per reading. I(VDDA) settles to 0.1% within 2.1 us of a code change
+  // (trim_settle bench, ss_cold), so 10 us is waited. The measuring time is the tester's.
+  localparam real TRIM_SETTLE_US   = 10.0;
+  localparam real TRIM_MEASURE_US  = 1000.0;
 
   // Compute the code from the mid-code current
   function automatic int trim_code(input real i_mid_ua);

@@ -267,3 +267,11 @@ def test_noise_generator_follows_the_density(tmp_path):
         ratio_db = 10 * math.log10(measured / expected)
         say(f"{centre:g} Hz: {ratio_db:+.2f} dB against the density")
         assert abs(ratio_db) < 2.0
+
+
+def test_false_operating_points_are_told_apart():
+    say("true and false operating points")
+    assert model.sane_point({"out_a": 0.35, "ia_a": 9.9e-6}, "a")
+    assert not model.sane_point({"out_a": 3.14, "ia_a": 9.9e-6}, "a")
+    assert not model.sane_point({"out_a": 0.35, "ia_a": -0.0316}, "a")
+    assert not model.sane_point({"out_a": 0.35, "ia_a": 0.5e-6}, "a")
