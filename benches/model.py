@@ -25,6 +25,10 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
 MODEL_SOURCES = ["trim_pkg.sv", "afe_channel.sv", "trim_tester.sv", "afe_model_tb.sv"]
 TRIM_BENCH_SOURCES = ["trim_pkg.sv", "afe_channel.sv", "trim_tester.sv", "trim_tb.sv"]
+TRIM_BENCH_FIGURES = ["trim_dies", "trim_pass", "trim_escapes", "trim_overkill", "trim_clamped",
+                      "trim_worst_error_pct", "trim_listed_misses", "trim_ratio_worst_pct",
+                      "trim_ratio_rejects", "trim_leak_dies", "trim_leaks_caught",
+                      "trim_leaks_missed"]
 CORE = "afe_core"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 UNIT_W_UM = 10.0
@@ -682,6 +686,11 @@ def main():
                                       "model_noise_uv", "model_code", "model_opamp_current_ua",
                                       "model_total_current_ua"])
 
+    # Run the tester's procedure over the process spread
+    trim_log = run_icarus(directory, TRIM_BENCH_SOURCES, "trim_tb",
+                          [f"+misses={MODEL / 'trim_misses.txt'}"], "trim_bench")
+    trim_counts = parse_figures(trim_log, TRIM_BENCH_FIGURES)
+
     # Run the transistors at the model's code, held at the corner
     code = int(model["model_code"])
     log = run_deck(directory, "trimmed_current", channel_deck(header, netlist, code, "current"))
@@ -700,6 +709,8 @@ def main():
     print(f"mid_code_current_ua = {op_mid:.6g}")
     print(f"g_n_s = {g_n:.6g}")
     print(f"feedback_units = {parameters['N_F_N']}")
+    for name, value in trim_counts.items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
