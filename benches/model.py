@@ -242,14 +242,12 @@ def open_loop_deck(header, netlist):
         "let a_im = imag(a_ol)",
         "wrdata open_loop.txt a_re a_im",
         "",
-        "* op-amp input noise, output noise over the open-loop gain",
+        "* open-loop gain at the noise frequencies",
         f"ac dec 10 {NOISE_START_HZ:g} {NOISE_STOP_HZ:g}",
-        "let a_mag = abs(v(out) / (v(xcore.inp) - v(xcore.inn)))",
-        "wrdata noise_gain.txt a_mag",
-        "option sparse",
-        f"noise v(out) vt dec 10 {NOISE_START_HZ:g} {NOISE_STOP_HZ:g}",
-        "setplot previous",
-        "wrdata output_noise.txt onoise_spectrum",
+        "let a_ol = v(out) / (v(xcore.inp) - v(xcore.inn))",
+        "let a_re = real(a_ol)",
+        "let a_im = imag(a_ol)",
+        "wrdata noise_band_gain.txt a_re a_im",
         "alter vt ac = 0",
     ]
     # Common-mode drive, as in the closed loop where both inputs follow each other
@@ -269,10 +267,13 @@ def open_loop_deck(header, netlist):
 
 
 def pair_deck(header, netlist):
-    """Core with its loop closed and a test current in one pair half's drain.
+    """Core with its loop closed, a test current between the pair's drains, and its noise.
 
-    The loop answers the drain current with a differential step at the gates, as it does
-    the pair's own noise, so the capacitance between the two gates shows at its true level.
+    The loop answers the drain current with a differential step at the gates, so the
+    capacitance between the two gates shows at its true level, and the ratio of the gate
+    difference to OUT is the loop's feedback factor. The op-amp's input noise is read here
+    rather than in the open loop, where OUT swings so far that its fF couplings back onto
+    the gates close a second loop below about 30 Hz.
     """
     lines = ["* model block run, the input pair's capacitance in the closed core",
              f".include {header}", f".include {netlist}",
@@ -285,7 +286,7 @@ def pair_deck(header, netlist):
         "Xcore vdda 0 in_p in_n vcm ibias out out mid_p mid_n afe_core",
         "Xwells 0 mid_p vcm mid_n out well_diodes",
         "CLOAD out 0 2p",
-        "IPAIR xcore.tail xcore.mir dc 0 ac 1n",
+        "IPAIR xcore.o1 xcore.mir dc 0 ac 1n",
         ".nodeset v(xcore.inp)=0.35 v(xcore.inn)=0.35 v(out)=0.35",
         "+ v(mid_p)=0.35 v(mid_n)=0.35 v(xbias.vr)=0.5 v(vcm)=0.35",
         "+ v(ibias)={vdd-1.05} v(xcore.tail)=1.35 v(xcore.o1)=0.65 v(xcore.mir)=0.65",
@@ -294,7 +295,22 @@ def pair_deck(header, netlist):
         f"ac lin 1 {CM_FREQUENCY_HZ:g} {CM_FREQUENCY_HZ:g}",
     ]
     lines += echo_voltages("pair", {**PROBED_NETS, "fb": "out"})
-    lines += [".endc", ".end", ""]
+    lines += ["",
+              "* feedback factor at the noise frequencies",
+              f"ac dec 10 {NOISE_START_HZ:g} {NOISE_STOP_HZ:g}",
+              "let feedback = (v(xcore.inp) - v(xcore.inn)) / v(out)",
+              "let b_re = real(feedback)",
+              "let b_im = imag(feedback)",
+              "wrdata feedback.txt b_re b_im",
+              "",
+              "* output noise, sparse solver because KLU breaks .noise",
+              "alter ipair ac = 0",
+              "alter vsp ac = 1",
+              "option sparse",
+              f"noise v(out) vsp dec 10 {NOISE_START_HZ:g} {NOISE_STOP_HZ:g}",
+              "setplot previous",
+              "wrdata output_noise.txt onoise_spectrum",
+              ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -432,15 +448,22 @@ def open_loop_parameters(rows):
     return {"a0": a0, "pole_1_hz": pole_1, "gbw_hz": gbw, "pole_2_hz": pole_2}
 
 
-def noise_parameters(gain_rows, noise_rows):
-    """White floor and flicker coefficient of the op-amp's input noise, S = W + K / f."""
-    gains = {round(row[0], 6): row[1] for row in gain_rows}
+def noise_parameters(gain_rows, feedback_rows, noise_rows):
+    """White floor and flicker coefficient of the op-amp's input noise, S = W + K / f.
+
+    In the closed core out = A (d + v) with d = b out, so the input noise v is the output
+    noise times |1 - A b| / |A|. gain_rows and feedback_rows hold frequency, real,
+    frequency, imaginary; noise_rows hold frequency and density.
+    """
+    gains = {round(row[0], 6): complex(row[1], row[3]) for row in gain_rows}
+    feedbacks = {round(row[0], 6): complex(row[1], row[3]) for row in feedback_rows}
     samples = []
     for frequency, density in ((row[0], row[1]) for row in noise_rows):
-        gain = gains.get(round(frequency, 6))
-        if gain is None or gain <= 0:
-            raise BenchError(f"no open-loop gain at {frequency:g} Hz for the noise")
-        samples.append((frequency, (density / gain) ** 2))
+        key = round(frequency, 6)
+        if key not in gains or key not in feedbacks or gains[key] == 0:
+            raise BenchError(f"no open-loop gain or feedback factor at {frequency:g} Hz")
+        gain = gains[key]
+        samples.append((frequency, (density * abs(1 - gain * feedbacks[key]) / abs(gain)) ** 2))
     # Least squares of S on (1, 1/f), weighted by 1/S so both ends count
     s11 = s12 = s22 = b1 = b2 = 0.0
     for frequency, power in samples:
@@ -590,8 +613,6 @@ def main():
         raise BenchError(f"unit capacitance {unit_f:g} F is not about 200 fF")
     table = node_capacitances(capacitors, unit_f)
     open_loop = open_loop_parameters(read_columns(directory / "open_loop.txt", 4))
-    noise = noise_parameters(read_columns(directory / "noise_gain.txt", 2),
-                             read_columns(directory / "output_noise.txt", 2))
 
     cm = voltages(figures, "cm")
     rest_p = rest_capacitance(table["inp"], "inp", cm)
@@ -603,9 +624,20 @@ def main():
     log = run_deck(directory, "input_pair", pair_deck(header, netlist))
     pair_figures = parse_figures(log, [f"pair_{net}_{part}" for net in PROBED_NETS
                                        for part in ("re", "im")])
-    c_pair = pair_capacitance(table["inn"], "inn", "inp", voltages(pair_figures, "pair"), rest_n)
-    if not 0.0 < c_pair < 50e-12:
-        raise BenchError(f"capacitance between the gates is {c_pair:g} F, outside 0 to 50 pF")
+    pair_volts = voltages(pair_figures, "pair")
+    c_pair_n = pair_capacitance(table["inn"], "inn", "inp", pair_volts, rest_n)
+    c_pair_p = pair_capacitance(table["inp"], "inp", "inn", pair_volts, rest_p)
+    if not (0.0 < c_pair_n < 50e-12 and 0.0 < c_pair_p < 50e-12):
+        raise BenchError(f"capacitance between the gates is {c_pair_n:g} F at inn and "
+                         f"{c_pair_p:g} F at inp, outside 0 to 50 pF")
+    # Both nodes must see the same coupling, or the gates are no two-port of capacitors
+    if abs(c_pair_n - c_pair_p) > 0.1 * max(c_pair_n, c_pair_p):
+        raise BenchError(f"capacitance between the gates reads {c_pair_n:g} F at inn but "
+                         f"{c_pair_p:g} F at inp")
+    c_pair = (c_pair_n + c_pair_p) / 2
+    noise = noise_parameters(read_columns(directory / "noise_band_gain.txt", 4),
+                             read_columns(directory / "feedback.txt", 4),
+                             read_columns(directory / "output_noise.txt", 2))
     node_p = group_node(table["inp"], "in_p", "in_n")
     node_n = group_node(table["inn"], "in_n", "in_p")
     for label, value in (("rest of inp", rest_p), ("rest of inn", rest_n)):

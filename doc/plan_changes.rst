@@ -150,3 +150,60 @@ Missing nets fail a run. ngspice only warns when a ``.nodeset``, ``.ic`` or
 probe names a net that the netlist lacks. ``benches/op_guard.py`` fails a run
 whose log shows "on non-existent node" or an unavailable vector with a
 hierarchical name, and every bench, the trim bench included, runs that check.
+
+Model and trim screen
+---------------------
+
+Building the model changes the reviewed plan in the places below.
+
+Input node equations. Each input node is written as a node equation in the
+model, with its capacitances read from the simulated netlist: the units and
+parasitics to its own electrode pin, to the other pin, to ``fb`` and ``out``,
+and the rest. The pair's gate capacitance is two terms, because the pair
+moves its source with a common-mode input and holds it still against a
+differential one. The part to ground is read with every input-side net driven
+together (the loop open for AC), and the part between the two gates with a
+test current in one pair half's drain (the loop closed), as the op-amp's own
+noise is. The noise gain uses both, so it counts the capacitance that the
+pair's noise really sees.
+
+Op-amp open loop. A0, the dominant pole and the unity-gain frequency come from
+the core with its loop opened for AC by a 1e18 H inductor between ``out`` and
+``fb``, biased by the bias chain at mid code. Any phase lag beyond the
+dominant pole's at the unity-gain frequency is one more pole. Where the
+Miller zero returns more phase than the higher poles take, there is none.
+
+Supply current tables. The model's I(VDDA) and I(VDDB) come from the whole
+channel at codes 0, 1, 2, 4 and 8 (the always-on units and each segment)
+at 0, 27 and 70 C and at 1.62, 1.8 and 1.98 V, for the run's process. Each
+temperature and supply is its own deck with its own header. Between points
+the model interpolates linearly, and a code is the always-on current plus
+each switched segment's share. A point whose OUT does not rest between 0.2
+and 0.5 V is a false operating point. It is solved again with gmin at
+1e-15 S, which moves the supply current by less than 0.2%.
+
+Project rows on the model. signoff's goals see only a row's worst figure,
+so two rows of the project's own hold the model at every corner: the model's
+trimmed op-amp current against the transistors' at the same code, within 1%
+(``model_trim_current``), and the model's own gain within the
+specification's 33 to 35 dB (``model_gain_window``). The Cf fault has a
+second entry that the latter must catch.
+
+Ratio screen. The tester's two readings (mid code and the trimmed code c)
+must agree with the DAC's unit count: the trimmed reading, scaled by
+32 / (24 + c), must lie within 3.0% of the mid-code reading
+(``trim_ratio_ok`` in ``model/trim_pkg.sv``). A leak L on VDDA adds to both
+readings and moves the ratio by L (8 - c) / 320 uA. The screen adds no
+reading.
+
+Tester timing. The tester waits 10 us after each code change (I(VDDA)
+settles within 2.1 us at ss_cold) and then measures for 1 ms. These are the
+constants ``TRIM_SETTLE_US`` and ``TRIM_MEASURE_US`` of the trim package.
+
+Self-checking trim bench. ``model/trim_tb.sv`` trims a grid of dies about
+each corner's tables: a process scale from 0.60 to 1.60 in steps of 0.005,
+which reaches past the trim range at both ends, and each DAC segment at
+-3, 0 and +3 sigma of its mismatch (``dac_mismatch`` bench, 30 samples). Each
+die is then read at 0, 13.5, 27, 48.5 and 70 C and at 1.62, 1.8 and 1.98 V.
+An escape (a die that passes the check and leaves the 8% window) fails the
+bench unless ``model/trim_misses.txt`` lists it with a reason.

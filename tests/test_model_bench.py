@@ -123,21 +123,25 @@ def test_open_loop_fit_without_a_second_pole():
 # Noise
 
 def test_noise_fit_recovers_white_and_flicker():
-    say("fitting W = 1e-15 and K = 1e-13")
+    say("fitting W = 1e-15 and K = 1e-13 through a closed loop")
     frequencies = [10 ** (index / 10) for index in range(31)]
-    gains = [[f, 1000.0] for f in frequencies]
-    noise = [[f, 1000.0 * math.sqrt(1e-15 + 1e-13 / f)] for f in frequencies]
-    fit = model.noise_parameters(gains, noise)
+    gain, feedback = 2000.0 - 500j, -1 / 70.0
+    gains = [[f, gain.real, f, gain.imag] for f in frequencies]
+    feedbacks = [[f, feedback.real, f, feedback.imag] for f in frequencies]
+    loop = abs(gain) / abs(1 - gain * feedback)
+    noise = [[f, loop * math.sqrt(1e-15 + 1e-13 / f)] for f in frequencies]
+    fit = model.noise_parameters(gains, feedbacks, noise)
     assert fit["white_v2_hz"] == pytest.approx(1e-15, rel=1e-6)
     assert fit["flicker_v2"] == pytest.approx(1e-13, rel=1e-6)
-    doubled = model.noise_parameters(gains, [[f, 2 * v] for f, v in noise])
+    doubled = model.noise_parameters(gains, feedbacks, [[f, 2 * v] for f, v in noise])
     assert doubled["white_v2_hz"] == pytest.approx(4e-15, rel=1e-6)
 
 
 def test_noise_without_a_gain_point_fails():
     say("noise point with no gain")
     with pytest.raises(BenchError, match="no open-loop gain"):
-        model.noise_parameters([[1.0, 1000.0]], [[1.0, 1e-3], [2.0, 1e-3]])
+        model.noise_parameters([[1.0, 1000.0, 1.0, 0.0]], [[1.0, -0.01, 1.0, 0.0]],
+                               [[1.0, 1e-3], [2.0, 1e-3]])
 
 
 # Node equations
