@@ -220,3 +220,38 @@ Failures met while drawing it:
    row now runs ``inn`` outside, so each input has one inner and one outer
    line. The imbalance fell to 2.5 fF over the whole core and the CMRR rose
    to 77.7 dB (``signoff sim signoff/afe.toml trim --corner ff_hot``).
+
+Model
+-----
+
+The model's parameters come from block runs in ``benches/model.py``. Four
+readings failed on the way, each on the extracted core with ``signoff sim
+signoff/afe.toml model`` on 2026-12-25.
+
+1. The op-amp's input noise was first taken as the open loop's output noise
+   over its gain. The model then gave 3.1 uVrms at tt against 4.15 uVrms
+   from the transistors, and the reading was 2.8 times too low at 1 Hz and
+   right above 100 Hz. With the loop open, OUT swings to kilovolts in the
+   linear analysis, and its couplings of under 1 fF onto the gates (``fb``
+   to ``inp`` is 0.53 fF) close a second loop whose gain is about 3 at 1 Hz.
+   The noise is now read in the closed core, as the output noise times
+   \|1 - A b\| / \|A\| with the feedback factor b measured there. The fit of
+   a white floor and a flicker term then lies within 10% of every point, and
+   the model gives 4.11 uVrms at tt.
+2. The capacitance between the gates was first read with a test current from
+   the tail into one drain, as the input-capacitance bench does. It gave
+   4.31 pF by KCL at ``inn`` and 0.04 pF at ``inp``, because the test current
+   moves the tail. With that value the model's upper corner was 9.9 kHz
+   against 12.7 kHz. A test current between the two drains leaves the tail
+   still. It gives 2.16 pF and 2.18 pF at the two nodes, and the model's
+   upper corner is 12.6 kHz. The bench now fails when the two nodes disagree
+   by more than 10%.
+3. At ss_cold the open loop's phase at its unity-gain frequency is -85.6 deg,
+   less lag than the dominant pole alone gives, because the Miller zero
+   returns more phase than the higher poles take. The fit of a second pole
+   failed there. The model now takes no second pole in that case.
+4. The supply-current table found a false operating point on the schematic
+   at tt, 0 C and 1.8 V with code 4: OUT at 3.14 V and I(VDDA) at -31.6 mA,
+   after gmin stepping. A point whose OUT does not rest between 0.2 V and
+   0.5 V is now solved again with gmin at 1e-15 S, which gave 8.785 uA
+   against 8.770 uA and 8.780 uA from two other ways of reaching the point.
