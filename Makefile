@@ -7,7 +7,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps charts sizing plots cap_array wire_loads layout layout_plot datasheet_plots channel sim noise_schematic test pytest signoff clean
+.PHONY: all deps charts sizing plots cap_array wire_loads layout layout_plot datasheet_plots datasheet_benches channel sim noise_schematic test pytest signoff clean
 
 all: charts sizing layout
 
@@ -60,6 +60,11 @@ sim: deps layout
 # Noise of the schematic core at every corner, beside the extracted figure of signoff run
 noise_schematic: deps
 	signoff sim $(CONFIG) noise --schematic --out build/signoff/noise_schematic
+
+# Datasheet figures with no row: input range, supply rejection, trim settling, DAC mismatch
+datasheet_benches: deps layout
+	signoff sim $(CONFIG) thd psrr trim_settle --out build/datasheet/figures
+	signoff sim $(CONFIG) dac_mismatch --corner tt --samples 30 --out build/datasheet/dac_mismatch
 
 # Redraw the committed layout picture
 layout_plot: layout

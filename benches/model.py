@@ -28,7 +28,8 @@ TRIM_BENCH_SOURCES = ["trim_pkg.sv", "afe_channel.sv", "trim_tester.sv", "trim_t
 TRIM_BENCH_FIGURES = ["trim_dies", "trim_pass", "trim_escapes", "trim_overkill", "trim_clamped",
                       "trim_worst_error_pct", "trim_listed_misses", "trim_ratio_worst_pct",
                       "trim_ratio_rejects", "trim_leak_dies", "trim_leaks_caught",
-                      "trim_leaks_missed"]
+                      "trim_leaks_missed", "trim_junction_leak_dies",
+                      "trim_junction_leaks_caught", "trim_junction_leaks_escaped"]
 CORE = "afe_core"
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 UNIT_W_UM = 10.0
@@ -45,6 +46,14 @@ DRIVEN_NETS = ("in_p", "in_n", "fb", "out")
 TABLE_CODES = (0, 1, 2, 4, 8)
 TABLE_TEMPS_C = (0.0, 27.0, 70.0)
 TABLE_SUPPLIES_V = (1.62, 1.8, 1.98)
+
+# DAC units and the tolerance of a table point against them
+DAC_ALWAYS_ON = 24
+UNIT_COUNT_TOLERANCE = 0.01
+
+# Points between the table's, where the model interpolates, and their codes
+CHECK_POINTS = ((13.5, 1.71), (48.5, 1.89), (13.5, 1.89), (48.5, 1.71))
+CHECK_CODES = (7, 15)
 
 # Frequencies of the block runs
 CM_FREQUENCY_HZ = 100.0
@@ -328,14 +337,12 @@ def echo_voltages(tag, nets=None):
     return lines
 
 
-def current_deck(header, netlist, temp_index, vdd_index, codes=TABLE_CODES, gmin=None):
-    """Channel supply currents over the table's codes at one temperature and supply.
+def current_deck(header, netlist, label, supply, codes, gmin=None, confirm=False):
+    """Channel supply currents over some codes at one temperature and supply.
 
     Each point is its own deck with its own header, so the node sets follow the supply.
     """
-    supply = TABLE_SUPPLIES_V[vdd_index]
-    lines = [f"* model block run, supply currents at {TABLE_TEMPS_C[temp_index]:g} C "
-             f"and {supply:g} V",
+    lines = [f"* model block run, supply currents at {label}",
              f".include {header}", f".include {netlist}",
              f".include {ROOT / 'cells' / 'afe_channel.sp'}",
              f".include {ROOT / 'cells' / 'bias_gen.sp'}",
@@ -350,7 +357,7 @@ def current_deck(header, netlist, temp_index, vdd_index, codes=TABLE_CODES, gmin
     for code in codes:
         for bit, value in enumerate(code_bits(code)):
             lines.append(f"alter vtrim{bit} dc = {supply if value else 0:g}")
-        tag = f"c{code}_t{temp_index}_v{vdd_index}"
+        tag = f"c{code}_{label}"
         lines += ["op",
                   f"let ia_{tag} = -i(vdda)",
                   f"let ib_{tag} = -i(vddb)",
@@ -358,9 +365,8 @@ def current_deck(header, netlist, temp_index, vdd_index, codes=TABLE_CODES, gmin
                   f'echo "ia_{tag} = $&ia_{tag}"',
                   f'echo "ib_{tag} = $&ib_{tag}"',
                   f'echo "out_{tag} = $&out_{tag}"']
-    # Confirm the trim point's mid-code operating point with a short transient
-    if gmin is None and (TABLE_TEMPS_C[temp_index], supply) == (TABLE_TEMPS_C[1],
-                                                                 TABLE_SUPPLIES_V[1]):
+    # Confirm the mid-code operating point with a short transient
+    if confirm:
         for bit, value in enumerate(code_bits(8)):
             lines.append(f"alter vtrim{bit} dc = {supply if value else 0:g}")
         lines += ["tran 1u 200u",
@@ -369,6 +375,42 @@ def current_deck(header, netlist, temp_index, vdd_index, codes=TABLE_CODES, gmin
                   'echo "ia_tran = $&ia_tran"']
     lines += [".endc", ".end", ""]
     return "\n".join(lines)
+
+
+def run_currents(directory, header_text, netlist, label, temp_c, supply, codes, confirm=False):
+    """Supply currents at one temperature and supply, each point checked for a false solution."""
+    point_header = directory / f"header_{label}.spice"
+    point_header.write_text(retarget_header(header_text, temp_c, supply))
+    log = run_deck(directory, f"currents_{label}",
+                   current_deck(point_header, netlist, label, supply, codes, confirm=confirm))
+    names = [f"{kind}_c{code}_{label}" for kind in ("ia", "ib", "out") for code in codes]
+    figures = parse_figures(log, names + (["ia_tran"] if confirm else []))
+    for code in codes:
+        tag = f"c{code}_{label}"
+        if sane_point(figures, tag):
+            continue
+        # Newton can settle on a false point at the TOhm input nodes. The supply currents
+        # do not hang on those nodes' femtoamp paths, so the point is solved again with
+        # gmin at 1e-15 S.
+        progress(f"false operating point at {tag}, solved again with gmin 1e-15 S")
+        log = run_deck(directory, f"currents_{tag}_gmin",
+                       current_deck(point_header, netlist, label, supply, (code,), 1e-15))
+        figures.update(parse_figures(log, [f"{kind}_{tag}" for kind in ("ia", "ib", "out")]))
+        if not sane_point(figures, tag):
+            raise BenchError(f"no true operating point at {tag}: OUT rests at "
+                             f"{figures['out_' + tag]:.4g} V")
+    return figures
+
+
+def check_unit_counts(figures, label):
+    """Each code's current over code 0's must follow the DAC's units, (24 + c) / 24."""
+    base = figures[f"ia_c0_{label}"]
+    for code in TABLE_CODES[1:]:
+        ratio = figures[f"ia_c{code}_{label}"] / base
+        expected = (DAC_ALWAYS_ON + code) / DAC_ALWAYS_ON
+        if abs(ratio / expected - 1) > UNIT_COUNT_TOLERANCE:
+            raise BenchError(f"I(VDDA) at code {code} over code 0 is {ratio:.4f} at {label}, "
+                             f"not {expected:.4f}, so a table point is false")
 
 
 def channel_gain_deck(header, netlist):
@@ -556,6 +598,17 @@ def package_text(corner, parameters, tables):
         key = (((0 if rail == "ia" else 1) * 5 + TABLE_CODES.index(code)) * 3 + ti) * 3 + vi
         lines.append(f"      {key}: return {value:.9e};")
     lines += ["      default: return -1.0;", "    endcase", "  endfunction", "",
+              "  // Points between the table's where the bench compares the model's current",
+              f"  localparam int CHECK_POINTS = {len(CHECK_POINTS)};",
+              f"  localparam int CHECK_CODES = {len(CHECK_CODES)};", ""]
+    for name, values in (("check_temp_c", [point[0] for point in CHECK_POINTS]),
+                         ("check_vdd_v", [point[1] for point in CHECK_POINTS])):
+        lines += [f"  function automatic real {name}(input int index);", "    case (index)"]
+        lines += [f"      {index}: return {value!r};" for index, value in enumerate(values)]
+        lines += ["      default: return -1.0;", "    endcase", "  endfunction", ""]
+    lines += ["  function automatic int check_code(input int index);", "    case (index)"]
+    lines += [f"      {index}: return {code};" for index, code in enumerate(CHECK_CODES)]
+    lines += ["      default: return -1;", "    endcase", "  endfunction", "",
               "endpackage", ""]
     return "\n".join(lines)
 
@@ -652,29 +705,10 @@ def main():
     header_text = header.read_text()
     for ti, temp_c in enumerate(TABLE_TEMPS_C):
         for vi, supply in enumerate(TABLE_SUPPLIES_V):
-            point_header = directory / f"header_t{ti}_v{vi}.spice"
-            point_header.write_text(retarget_header(header_text, temp_c, supply))
-            log = run_deck(directory, f"currents_t{ti}_v{vi}",
-                           current_deck(point_header, netlist, ti, vi))
-            names = [f"{kind}_c{code}_t{ti}_v{vi}" for kind in ("ia", "ib", "out")
-                     for code in TABLE_CODES]
-            names += ["ia_tran"] if (ti, vi) == (1, 1) else []
-            figures_here = parse_figures(log, names)
-            for code in TABLE_CODES:
-                tag = f"c{code}_t{ti}_v{vi}"
-                if sane_point(figures_here, tag):
-                    continue
-                # Newton can settle on a false point at the TOhm input nodes. The supply
-                # currents do not hang on those nodes' femtoamp paths, so the point is
-                # solved again with gmin at 1e-15 S.
-                progress(f"false operating point at {tag}, solved again with gmin 1e-15 S")
-                log = run_deck(directory, f"currents_{tag}_gmin",
-                               current_deck(point_header, netlist, ti, vi, (code,), 1e-15))
-                figures_here.update(parse_figures(log, [f"{kind}_{tag}"
-                                                        for kind in ("ia", "ib", "out")]))
-                if not sane_point(figures_here, tag):
-                    raise BenchError(f"no true operating point at {tag}: OUT rests at "
-                                     f"{figures_here['out_' + tag]:.4g} V")
+            label = f"t{ti}_v{vi}"
+            figures_here = run_currents(directory, header_text, netlist, label, temp_c, supply,
+                                        TABLE_CODES, confirm=(ti, vi) == (1, 1))
+            check_unit_counts(figures_here, label)
             current_figures.update(figures_here)
     tables = current_tables(current_figures)
     op_mid = tables[("ia", 8, 1, 1)]
@@ -714,9 +748,25 @@ def main():
     # Run the model and its trim procedure in Icarus
     plusargs = [f"+temp_c={corner_temp:g}", f"+vdd_v={corner_vdd:g}"]
     model_log = run_icarus(directory, MODEL_SOURCES, "afe_model_tb", plusargs, "model")
+    check_names = [f"model_check_{point}_{index}_ua" for point in range(len(CHECK_POINTS))
+                   for index in range(len(CHECK_CODES))]
     model = parse_figures(model_log, ["model_gain_db", "model_f_lower_hz", "model_f_upper_hz",
                                       "model_noise_uv", "model_code", "model_opamp_current_ua",
-                                      "model_total_current_ua"])
+                                      "model_total_current_ua"] + check_names)
+
+    # Run the transistors where the model interpolates
+    interpolation_error_pct = 0.0
+    for point, (temp_c, supply) in enumerate(CHECK_POINTS):
+        label = f"check{point}"
+        figures_here = run_currents(directory, header_text, netlist, label, temp_c, supply,
+                                    CHECK_CODES)
+        for index, code in enumerate(CHECK_CODES):
+            transistor_ua = figures_here[f"ia_c{code}_{label}"] * 1e6
+            model_ua = model.pop(f"model_check_{point}_{index}_ua")
+            error_pct = 100 * (model_ua - transistor_ua) / transistor_ua
+            progress(f"code {code} at {temp_c:g} C and {supply:g} V: model {model_ua:.4f} uA, "
+                     f"transistors {transistor_ua:.4f} uA")
+            interpolation_error_pct = max(interpolation_error_pct, abs(error_pct))
 
     # Run the tester's procedure over the process spread
     trim_log = run_icarus(directory, TRIM_BENCH_SOURCES, "trim_tb",
@@ -732,6 +782,7 @@ def main():
     print(f"transistor_gain_db = {transistor_gain_db:.6g}")
     print(f"transistor_trimmed_current_ua = {transistor_current:.6g}")
     print(f"trim_current_error_pct = {current_error_pct:.6g}")
+    print(f"interpolation_error_pct = {interpolation_error_pct:.6g}")
     for name, value in model.items():
         print(f"{name} = {value:.6g}")
     print(f"gain_error_db = {model['model_gain_db'] - transistor_gain_db:.6g}")

@@ -34,6 +34,7 @@ module afe_channel #(
   real process_scale = 1.0;
   real segment_error [4] = '{0.0, 0.0, 0.0, 0.0};
   real vdda_leak_a = 0.0;
+  real vdda_leak_doubling_c = 0.0;
 
   // Supply currents into VDDA and VDDB, A
   real i_vdda = 0.0;
@@ -196,6 +197,14 @@ module afe_channel #(
     return process_scale * total;
   endfunction
 
+  // A leak on VDDA, given at the trim point. A junction leak doubles every few degrees,
+  // and a doubling interval of zero holds it constant.
+  function automatic real leak_a(input real temp);
+    if (vdda_leak_doubling_c > 0.0)
+      return vdda_leak_a * 2.0 ** ((temp - TRIM_TEMP_C) / vdda_leak_doubling_c);
+    return vdda_leak_a;
+  endfunction
+
   // Noise generator state
   int  seed = NOISE_SEED;
   real flicker_corner_hz [FLICKER_SECTIONS];
@@ -279,7 +288,7 @@ module afe_channel #(
     if (!powered || $isunknown(code)) begin
       OUT = VSS;
       VCM = VSS;
-      i_vdda = vdda_leak_a;
+      i_vdda = leak_a(temperature_c);
       i_vddb = 0.0;
     end else begin
       vin = IN_P - IN_N + (NOISE_ON ? noise_sample() : 0.0);
@@ -297,7 +306,7 @@ module afe_channel #(
       if (OUT > swing_high) OUT = swing_high;
       if (OUT < VSS + SWING_LOW_V) OUT = VSS + SWING_LOW_V;
 
-      i_vdda = 1e-6 * supply_ua(0, code, temperature_c, VDDA - VSS) + vdda_leak_a;
+      i_vdda = 1e-6 * supply_ua(0, code, temperature_c, VDDA - VSS) + leak_a(temperature_c);
       i_vddb = 1e-6 * supply_ua(1, code, temperature_c, VDDB - VSS);
     end
   end

@@ -59,6 +59,19 @@ module afe_model_tb;
     $display("model_opamp_current_ua = %.6f", dut.i_vdda * 1e6);
     $display("model_total_current_ua = %.6f", (dut.i_vdda + dut.i_vddb) * 1e6);
 
+    // Read the current where the model interpolates between its table points
+    for (int point = 0; point < CHECK_POINTS; point++)
+      for (int index = 0; index < CHECK_CODES; index++) begin
+        vdda = check_vdd_v(point);
+        vddb = vdda;
+        dut.temperature_c = check_temp_c(point);
+        tester.measure_at(check_code(index), i_mid_ua);
+        $display("model_check_%0d_%0d_ua = %.6f", point, index, i_mid_ua);
+      end
+    vdda = corner_vdd_v;
+    vddb = corner_vdd_v;
+    dut.temperature_c = corner_temp_c;
+
     // Apply the tone at mid code, as the gain row is untrimmed
     tester.measure_at(TRIM_MID_CODE, i_mid_ua);
     out_sin = 0.0;

@@ -20,6 +20,10 @@ package trim_pkg;
   // Ratio screen limit, above the worst ratio error that DAC mismatch of 3 sigma gives
   localparam real TRIM_RATIO_PCT   = 3.0;
 
+  // Wait after power-up before the first reading, twice the specification's start-up limit
+  // of 100 us (24 us measured at ss_cold by the startup bench)
+  localparam real TRIM_POWER_UP_US = 200.0;
+
   // Tester timing per reading. I(VDDA) settles to 0.1% within 2.1 us of a code change
   // (trim_settle bench, ss_cold), so 10 us is waited. The measuring time is the tester's.
   localparam real TRIM_SETTLE_US   = 10.0;

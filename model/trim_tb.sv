@@ -30,6 +30,12 @@ module trim_tb;
   localparam int LEAK_VALUES = 4;
   localparam int LEAK_CODES = 7;
 
+  // Junction leaks on VDDA, given at 27 C, that reach about 1 uA at 70 C: 3 nA doubling
+  // every 5 C (an n-well diode grows about 390 times from 27 to 70 C) and 35 nA doubling
+  // every 8.8 C (30 times)
+  localparam int  JUNCTION_LEAKS = 2;
+  localparam int  JUNCTION_CODES = 3;
+
   localparam int MAX_MISSES = 64;
   localparam int ESCAPE_LINES = 100;
   localparam int LEAK_SEARCH_STEPS = 14;
@@ -184,6 +190,24 @@ module trim_tb;
     return -1;
   endfunction
 
+  function automatic real junction_leak_ua_at(input int index);
+    return (index == 0) ? 0.003 : 0.035;
+  endfunction
+
+  function automatic real junction_doubling_c_at(input int index);
+    return (index == 0) ? 5.0 : 8.8;
+  endfunction
+
+  function automatic int junction_code_at(input int index);
+    case (index)
+      0: return 0;
+      1: return 8;
+      default: return 15;
+    endcase
+  endfunction
+
+  real leak_doubling_c = 0.0;
+
   // Trim one die at the trim point, then hold its code over temperature and supply
   task automatic run_die(input real scale, input int mismatch_case, input real leak_ua,
                          output int code, output real i_mid_ua, output real i_trimmed_ua,
@@ -198,6 +222,7 @@ module trim_tb;
     dut.segment_error[2] = MISMATCH_SIGMAS * segment_sigma(2) * mismatch_level(mismatch_case, 2);
     dut.segment_error[3] = MISMATCH_SIGMAS * segment_sigma(3) * mismatch_level(mismatch_case, 3);
     dut.vdda_leak_a = leak_ua * 1e-6;
+    dut.vdda_leak_doubling_c = leak_doubling_c;
     dut.temperature_c = TRIM_TEMP_C;
     vdda = TRIM_VDD_V;
     vddb = TRIM_VDD_V;
@@ -237,6 +262,7 @@ module trim_tb;
   int    dies = 0, passed = 0, escapes = 0, overkill = 0, clamped_dies = 0;
   int    listed_misses = 0, unlisted_escapes = 0, stale_misses = 0, ratio_rejects = 0;
   int    leak_dies = 0, leaks_caught = 0, leaks_missed = 0, list_errors;
+  int    junction_dies = 0, junction_caught = 0, junction_escaped = 0;
   real   worst_pass_pct = 0.0, worst_ratio_pct = 0.0;
   real   worst_ratio_at [TRIM_MAX_CODE + 1];
   int    overkill_clamped = 0, clamped_low = 0, clamped_high = 0, clamped_passes = 0;
@@ -378,6 +404,24 @@ module trim_tb;
       $display("trim: %0d leak dies missed, a known limit of the ratio screen and not a failure",
                leaks_missed);
 
+    // Junction leaks: too small at the trim point for either reading to see
+    for (int leak_index = 0; leak_index < JUNCTION_LEAKS; leak_index++)
+      for (int code_index = 0; code_index < JUNCTION_CODES; code_index++) begin
+        leak_ua = junction_leak_ua_at(leak_index);
+        leak_doubling_c = junction_doubling_c_at(leak_index);
+        run_leak_die(leak_ua, junction_code_at(code_index), centre_mid_ua, code, i_mid_ua,
+                     i_trimmed_ua, pass, ratio_ok, worst_pct);
+        junction_dies++;
+        if (!(pass && ratio_ok)) junction_caught++;
+        else if (worst_pct > TRIM_SPEC_PCT) junction_escaped++;
+        $display({"trim: junction leak %.3f uA at 27 C, code %0d, check %0d, screen %0d, ",
+                  "worst %.2f %% over 0 to 70 C"}, leak_ua, code, pass, ratio_ok, worst_pct);
+      end
+    leak_doubling_c = 0.0;
+    if (junction_escaped > 0)
+      $display({"trim: %0d junction-leak dies pass and leave the window when hot, a known ",
+                "limit of the procedure and not a failure"}, junction_escaped);
+
     // Find listed misses that no die needed
     for (int index = 0; index < MAX_MISSES; index++)
       if (index < miss_count && miss_corner[index] == CORNER && !miss_used[index]) begin
@@ -398,6 +442,9 @@ module trim_tb;
     $display("trim_leak_dies = %0d", leak_dies);
     $display("trim_leaks_caught = %0d", leaks_caught);
     $display("trim_leaks_missed = %0d", leaks_missed);
+    $display("trim_junction_leak_dies = %0d", junction_dies);
+    $display("trim_junction_leaks_caught = %0d", junction_caught);
+    $display("trim_junction_leaks_escaped = %0d", junction_escaped);
 
     if (unlisted_escapes > ESCAPE_LINES)
       $display("error: %0d more escapes not printed", unlisted_escapes - ESCAPE_LINES);

@@ -15,10 +15,12 @@ module trim_tester (
     current_ua = supply_current_a * 1e6;
   endtask
 
-  // Measure at mid code, compute the code, set it and verify. The die must sit at the trim
-  // point (TRIM_TEMP_C, TRIM_VDD_V) while this runs.
+  // Wait for the bias after power-up, measure at mid code, compute the code, set it and
+  // verify. The die must sit at the trim point (TRIM_TEMP_C, TRIM_VDD_V) from power-up on.
   task automatic run_trim(output int code, output real i_mid_ua, output real i_trimmed_ua,
                           output bit clamped, output bit pass);
+    trim = TRIM_MID_CODE;
+    #(TRIM_POWER_UP_US * 1e3);
     measure_at(TRIM_MID_CODE, i_mid_ua);
     if (!(i_mid_ua > 0.0)) begin
       code = TRIM_MID_CODE;

@@ -1,6 +1,7 @@
 """Tests of the model bench's readers and parameter fits."""
 
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -279,3 +280,51 @@ def test_false_operating_points_are_told_apart():
     assert not model.sane_point({"out_a": 3.14, "ia_a": 9.9e-6}, "a")
     assert not model.sane_point({"out_a": 0.35, "ia_a": -0.0316}, "a")
     assert not model.sane_point({"out_a": 0.35, "ia_a": 0.5e-6}, "a")
+
+
+GAIN_BENCH = """
+`timescale 1ns / 1ps
+module gain_probe_tb;
+  real vdda = 1.8, vddb = 1.8, vss = 0.0, vref = 0.5, in_p = 0.0, in_n = 0.0, out, vcm;
+  logic [3:0] trim = 4'd8;
+  afe_channel #(.NOISE_ON(1'b0)) dut (
+    .VDDA(vdda), .VDDB(vddb), .VSS(vss), .VREF(vref), .IN_P(in_p), .IN_N(in_n),
+    .OUT(out), .VCM(vcm), .TRIM0(trim[0]), .TRIM1(trim[1]), .TRIM2(trim[2]), .TRIM3(trim[3]));
+  initial begin
+    #1;
+    $display("gain_100hz = %.9e", dut.gain_100hz);
+    $display("noise_gain = %.9e", dut.noise_gain);
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
+def test_noise_gain_counts_the_coupling_between_the_gates_twice(tmp_path):
+    say("noise gain of a known node pair, (C_node + C_pair) / Cf")
+    c_in, c_f, c_ground, c_pair = 10e-12, 0.2e-12, 1.7e-15, 2.12e-12
+    c_node = c_in + c_f + c_ground + c_pair
+    values = {"C_IN_P_F": c_in, "C_IN_N_F": c_in, "C_CROSS_P_F": 0.0, "C_CROSS_N_F": 0.0,
+              "C_FB_P_F": 0.0, "C_FB_N_F": c_f, "C_PAIR_F": c_pair, "C_NODE_P_F": c_node,
+              "C_NODE_N_F": c_node, "A0": 1e9, "POLE_1_HZ": 1e-3, "POLE_2_HZ": 1e15,
+              "G_P_S": 1e-18, "G_N_S": 1e-18}
+    text = (CASES / "afe_corner_pkg_tt.sv").read_text()
+    for name, value in values.items():
+        text, count = re.subn(rf"(localparam real {name} = )\S+;", rf"\g<1>{value:.9e};", text)
+        assert count == 1, name
+    package = tmp_path / "afe_corner_pkg.sv"
+    package.write_text(text)
+    bench = tmp_path / "gain_probe_tb.sv"
+    bench.write_text(GAIN_BENCH)
+    binary = tmp_path / "gain_probe.vvp"
+    subprocess.run(["iverilog", "-g2012", "-s", "gain_probe_tb", "-o", str(binary), str(package),
+                    str(ROOT / "model" / "trim_pkg.sv"), str(ROOT / "model" / "afe_channel.sv"),
+                    str(bench)], check=True)
+    result = subprocess.run(["vvp", "-n", str(binary)], capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout
+    figures = {k: float(v) for k, v in
+               (line.split(" = ") for line in result.stdout.splitlines() if " = " in line)}
+    assert figures["gain_100hz"] == pytest.approx(c_in / c_f, rel=1e-4)
+    assert figures["gain_100hz"] * figures["noise_gain"] == pytest.approx((c_node + c_pair) / c_f,
+                                                                          rel=1e-4)

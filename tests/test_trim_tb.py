@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
 PACKAGE = ROOT / "tests" / "cases" / "afe_corner_pkg_tt.sv"
 SOURCES = ["trim_pkg.sv", "afe_channel.sv", "trim_tester.sv", "trim_tb.sv"]
-TABLE_LINE = re.compile(r"(?m)^(\s+)(\d+): return (\S+);$")
+# Entries of table_ua only, which the bench writes in exponent form
+TABLE_LINE = re.compile(r"(?m)^(\s+)(\d+): return ([-+]?\d\.\d+e[-+]\d+);$")
 HOT_INDEX = 2
 ESCAPE_LINE = re.compile(r"(?m)^error: escape (\S+),")
 

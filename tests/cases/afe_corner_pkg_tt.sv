@@ -127,4 +127,36 @@ package afe_corner_pkg;
     endcase
   endfunction
 
+  // Points between the table's where the bench compares the model's current
+  localparam int CHECK_POINTS = 4;
+  localparam int CHECK_CODES = 2;
+
+  function automatic real check_temp_c(input int index);
+    case (index)
+      0: return 13.5;
+      1: return 48.5;
+      2: return 13.5;
+      3: return 48.5;
+      default: return -1.0;
+    endcase
+  endfunction
+
+  function automatic real check_vdd_v(input int index);
+    case (index)
+      0: return 1.71;
+      1: return 1.89;
+      2: return 1.89;
+      3: return 1.71;
+      default: return -1.0;
+    endcase
+  endfunction
+
+  function automatic int check_code(input int index);
+    case (index)
+      0: return 7;
+      1: return 15;
+      default: return -1;
+    endcase
+  endfunction
+
 endpackage
