@@ -202,10 +202,12 @@ def electrode_lines(noisy=True):
             f"REN src_n in_n 100k{flag}", "CEN src_n in_n 10n"]
 
 
-def open_loop_deck(header, netlist):
-    """Core with its loop open for AC, biased by the bias chain at mid code."""
-    lines = ["* model block run, op-amp open loop in the core",
-             f".include {header}", f".include {netlist}",
+def biased_core_lines(title, header, netlist, feedback_net):
+    """The core fed by the bias chain at mid code, its DAC current through an ammeter.
+
+    feedback_net is the net of the core's fb port: out closes the loop, fb leaves it open.
+    """
+    lines = [title, f".include {header}", f".include {netlist}",
              f".include {ROOT / 'cells' / 'bias_gen.sp'}"]
     lines += supply_lines() + trim_lines(8) + electrode_lines(noisy=False)
     lines += [
@@ -213,9 +215,18 @@ def open_loop_deck(header, netlist):
         "Xdac vddb 0 idac dac_out trim0 trim1 trim2 trim3 trim_dac",
         "VIBIAS dac_out ibias 0",
         "Xcm 0 icm vcm cm_bias",
-        "Xcore vdda 0 in_p in_n vcm ibias out fb mid_p mid_n afe_core",
-        "Xwells 0 mid_p vcm mid_n fb well_diodes",
+        f"Xcore vdda 0 in_p in_n vcm ibias out {feedback_net} mid_p mid_n afe_core",
+        f"Xwells 0 mid_p vcm mid_n {feedback_net} well_diodes",
         "CLOAD out 0 2p",
+    ]
+    return lines
+
+
+def open_loop_deck(header, netlist):
+    """Core with its loop open for AC, biased by the bias chain at mid code."""
+    lines = biased_core_lines("* model block run, op-amp open loop in the core",
+                              header, netlist, "fb")
+    lines += [
         "* The inductor holds out at fb for DC only, so the AC loop is open down to 10 uHz.",
         "LFB out fb 1e18",
         "CFB fb drive 1",
@@ -284,17 +295,9 @@ def pair_deck(header, netlist):
     rather than in the open loop, where OUT swings so far that its fF couplings back onto
     the gates close a second loop below about 30 Hz.
     """
-    lines = ["* model block run, the input pair's capacitance in the closed core",
-             f".include {header}", f".include {netlist}",
-             f".include {ROOT / 'cells' / 'bias_gen.sp'}"]
-    lines += supply_lines() + trim_lines(8) + electrode_lines(noisy=False)
+    lines = biased_core_lines("* model block run, the input pair's capacitance in the closed core",
+                              header, netlist, "out")
     lines += [
-        "Xbias vddb 0 vref idac icm bias_gen",
-        "Xdac vddb 0 idac ibias trim0 trim1 trim2 trim3 trim_dac",
-        "Xcm 0 icm vcm cm_bias",
-        "Xcore vdda 0 in_p in_n vcm ibias out out mid_p mid_n afe_core",
-        "Xwells 0 mid_p vcm mid_n out well_diodes",
-        "CLOAD out 0 2p",
         "IPAIR xcore.o1 xcore.mir dc 0 ac 1n",
         ".nodeset v(xcore.inp)=0.35 v(xcore.inn)=0.35 v(out)=0.35",
         "+ v(mid_p)=0.35 v(mid_n)=0.35 v(xbias.vr)=0.5 v(vcm)=0.35",

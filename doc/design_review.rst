@@ -72,9 +72,10 @@ Findings of the first review
        computes code 1 and sets 7.9 uA.
      - product failure
      - VDDA reaches its own pad, and the trim measures I(VDDA) alone.
-     - Exists: the ``trim`` bench measures only I(VDDA).
-       Later: the model's self-checking trim bench and the datasheet's trim
-       section.
+     - Exists: the ``trim`` bench measures only I(VDDA), the model's trim
+       bench (``model/trim_tb.sv``) reads only the model's I(VDDA), and the
+       datasheet's pin table and trim section say that VDDA needs its own
+       pad.
    * - DR6
      - Temperature, quantisation and supply together reach -7.5% of the 8%
        window at ff, 70 C and 1.62 V.
@@ -222,11 +223,14 @@ Review of the changed plan
        reads 12.0 uA at mid code, gets code 3 and passes at 10.44 uA with
        its op-amp 15.6% low.
      - product failure
-     - Still open. The specification fixes a one-point procedure, so a
-       two-point screen (codes 0 and 15, rejecting an intercept above about
-       0.3 uA) is a change to the specification's procedure and is not made
-       here.
-     - Listed in ``signoff/pending`` as ``trim_leak_screen``.
+     - Partly. The procedure's two readings now pass through a ratio screen
+       (``trim_ratio_ok``), which adds no step. It rejects a constant leak
+       of 1.1 to 2.4 uA at codes 0 to 4 and 12 to 15 and cannot screen codes
+       6 to 10. A leak that grows as a junction does is too small at 27 C
+       for either reading (R8-1). A reading at another code or with the bias
+       off would change the specification's procedure and is not made here.
+     - Listed in ``signoff/pending`` as ``trim_leak_screen``. The trim bench
+       counts the leak dies it catches and misses (``doc/trim_screen.rst``).
 
 The reviewer also worked these cases and found that they hold: the element's
 conductance of 0.32 pS at ff and 70 C; no gate current in the pfet model; the
@@ -238,8 +242,8 @@ Review of the drawn-core and model plan
 ---------------------------------------
 
 The plan's sections on the drawn core and the model were reviewed before
-design by a reviewer who had no part in them. R6-4 and R6-5 belong to the
-model, which is not built yet.
+design by a reviewer who had no part in them. R6-4 and R6-5 were fixed when
+the model was built.
 
 .. list-table::
    :header-rows: 1
@@ -287,13 +291,22 @@ model, which is not built yet.
    * - R6-4
      - The trim-bus fault moves no figure of the model.
      - blocks a row
-     - Not built yet. It comes with the model.
-     - Later: listed under ``afe_model``.
+     - The model reads the Cf count from the simulated netlist, so the Cf
+       fault, which redraws the array with two units, takes the model's own
+       gain to about 28 dB. The project row ``model_gain_window`` holds the
+       model's gain to the specification's 33 to 35 dB.
+     - Exists: the ``feedback_cap_two_units_model`` fault, caught by
+       ``model_gain_window``.
    * - R6-5
      - The model reads the process spread away from the trim point.
      - false result
-     - Not built yet. It comes with the model.
-     - Later: listed under ``afe_model``.
+     - The ``model`` bench runs the whole current path at 27 C and 1.8 V for
+       the run's process and at 0 and 70 C and 1.62 and 1.98 V, at codes 0,
+       1, 2, 4 and 8, so the trimmed current and its drift come from
+       simulation.
+     - Exists: the project row ``model_trim_current`` (within 1% of the
+       transistors at the same code, every corner), and
+       ``model_current_interpolation`` between the table's points (R8-4).
 
 Repairs from the review of the first landing
 --------------------------------------------
@@ -409,3 +422,106 @@ Magic, DRC, LVS or project bench.
        The datasheet says to leave ``mid_p`` and ``mid_n`` open.
      - Exists: the layout script places both pins. The datasheet is
        pending.
+
+Review of the model and the trim screen
+---------------------------------------
+
+The changes that building the model made to the plan
+(``doc/plan_changes.rst``, "Model and trim screen") were reviewed after the
+model's first cut was built and before it landed, by a reviewer who had no
+part in them and who read only the specification, the plan and those
+changes. It worked cases by hand and with small decks of single kit devices,
+and ran no project bench, model or signoff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8-1
+     - The ratio screen moves by L (8 - c) / 320 uA, so it needs 9.6 uA at
+       codes 7 and 9 and sees nothing at code 8. A leak that grows as an
+       n-well junction does (about 390 times from 27 to 70 C) and reaches
+       1 uA at 70 C is 3 nA at 27 C, where neither reading sees it, and the
+       die leaves the window when hot.
+     - note
+     - The screen is described as a check of the DAC's unit count that also
+       catches a large constant leak away from mid code. A leak screen would
+       need a reading with the bias off, which is a change to the
+       specification's procedure and is not made.
+     - Exists: junction-leak dies in ``model/trim_tb.sv`` (3 nA and 35 nA at
+       27 C), printed as ``trim_junction_leaks_escaped``. The row
+       ``trim_leak_screen`` stays in ``signoff/pending``.
+   * - R8-2
+     - OUT follows VCM, so the false-point test (OUT between 0.2 and 0.5 V)
+       passes a solution whose bias is 57% to 143% of nominal, or whose
+       inputs are both wrong.
+     - false result
+     - Each temperature and supply's currents must also follow the DAC's
+       units, I(c) / I(0) = (24 + c) / 24 within 1%, or the bench fails.
+     - Exists: ``check_unit_counts`` in ``benches/model.py`` at every table
+       point of every corner.
+   * - R8-3
+     - gmin of 1e-15 S exceeds the pseudo-resistor's own conductance at 0 C,
+       so a re-solved point's inputs move by about 0.1 V and I(VDDA) by 0.15
+       to 0.26%.
+     - costs margin
+     - Kept, because only the supply currents are read from a re-solved
+       point and the move is far inside the 1% of the current rows. The
+       re-solve is logged, and no conductance or input level is read from
+       it.
+     - Exists: the bench's progress log names each re-solved point.
+       ``doc/design_notes.rst`` gives the one met (schematic, tt, 0 C).
+   * - R8-4
+     - ``model_trim_current`` compares the model at its own table points, so
+       it can only see the superposition error (about 0.01%) and cannot fail.
+     - false result
+     - A second project row compares the model with the transistors where
+       the model interpolates: 13.5 and 48.5 C, 1.71 and 1.89 V, codes 7 and
+       15, within 0.5%.
+     - Exists: ``model_current_interpolation`` at every corner (0.068% at
+       tt on the extracted core).
+   * - R8-5
+     - The process scale has no temperature drift, while a mismatch error
+       shrinks by 8% of itself from 27 to 70 C. A die with +6% of mirror
+       mismatch reads about 0.5% lower at 70 C than the bench assumes.
+     - costs margin
+     - Not modelled. The reviewer's worst die moves from about -6.9% to
+       about -7.4%, inside the 8% window.
+     - Not covered by a run. The trim bench's worst passing die is 5.9% at
+       tt and 6.1% at ss_cold.
+   * - R8-6
+     - The procedure had no wait after power-up, so a first reading taken
+       while the bias still starts gives a wrong code.
+     - product failure
+     - The tester drives mid code from power-up and waits
+       ``TRIM_POWER_UP_US`` (200 us, twice the start-up limit) before the
+       first reading. The datasheet's test time includes it.
+     - Exists: ``startup`` (24.4 us at ss_cold), the tester task in
+       ``model/trim_tester.sv``.
+   * - R8-7
+     - The 1e18 H inductor closes the loop below about 0.1 Hz, so an
+       open-loop gain read as OUT over a source would be wrong there.
+     - note
+     - A0 is read as v(out) / (v(inp) - v(inn)), which holds at any
+       frequency, and the conductance from KCL at each input node.
+     - Exists: ``tests/test_model_bench.py`` fits known open-loop responses.
+   * - R8-8
+     - The noise gain must count the coupling between the gates twice,
+       (C_node + C_pair) / Cf, or the model's noise reads 1.4 dB low.
+     - note
+     - The model's node equations give that form.
+     - Exists: ``tests/test_model_bench.py`` holds the model to it on a
+       known node pair (72.2).
+   * - R8-9
+     - A raw code just past a clamp (I_mid of 7.84 to 8.10 uA or 13.62 to
+       13.93 uA) is failed though the clamped code would hold 4.5%.
+     - note
+     - Kept as the plan's rule: a clamped code is a trim failure.
+     - Exists: the trim bench counts these dies as overkill (1462 at tt,
+       all clamped).
+

@@ -84,6 +84,7 @@ Figure                     Meaning
 ``trim_leak_dies``         Dies with a leak on VDDA
 ``trim_leaks_caught``      Leak dies that the check or the ratio screen rejects
 ``trim_leaks_missed``      Leak dies that both accept
+``trim_junction_leak_*``   Dies with a leak that grows as a junction does (below)
 =========================  ===========================================================
 
 The bench fails (a line starting with ``error`` and a non-zero exit from
@@ -211,3 +212,17 @@ codes 2 and 15 by the screen alone.
 The figures are from the tt run above, and ss_cold and ff_hot give the same
 to within 0.01 uA. The model holds the leak constant over
 temperature and supply, and the tester's measurement is taken as exact.
+
+Leaks that grow with temperature
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A leak through a junction grows steeply with temperature. An n-well diode of
+the kit grows about 390 times from 27 C to 70 C, so a leak that reaches 1 uA
+at 70 C, enough to take the die out of the window, is only 3 nA at the trim
+point. Neither reading can see it, and the ratio moves by less than 0.01%.
+The bench therefore adds six junction-leak dies: 3 nA at 27 C doubling every
+5 C, and 35 nA doubling every 8.8 C (30 times from 27 to 70 C), each at codes
+0, 8 and 15. All six pass the check and the screen and leave the window at
+70 C (``trim_junction_leaks_escaped = 6`` at tt). They are a known limit of
+the procedure and do not fail the bench. Screening them would need a reading
+with the bias off at a raised temperature, which the procedure does not have.

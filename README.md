@@ -22,7 +22,7 @@ In the passband OUT - VCM = 50 (IN_P - IN_N), and the channel does not invert.
 
 Every row below is the worst over the corners tt (27 C, 1.8 V), ss_cold (0 C, 1.62 V) and ff_hot (70 C, 1.98 V). Two runs of 2026-12-25 made them:
 
-- **Schematic**: `signoff sim signoff/afe.toml ac noise loop servo channel trim startup --schematic`, with every block as its hand-written netlist and estimated wire loads.
+- **Schematic**: `signoff sim signoff/afe.toml ac noise loop servo channel trim startup model --schematic`, with every block as its hand-written netlist and estimated wire loads.
 - **Extracted**: `signoff run signoff/afe.toml` (the run that `make test` and CI make). Here the core (op-amp, capacitor array and both pseudo-resistors) is Magic's extracted netlist of the drawn layout, with its wiring capacitance. The bias generator, trim DAC, VCM network and the pseudo-resistor well diodes stay schematic, because they are not drawn. signoff's own table (`build/signoff/afe/spec/table.md`) calls these rows "met on the schematic", because the channel still holds schematic blocks; the simulated netlist holds the extracted core.
 
 | Row | Limit | Schematic | Extracted core | Status |
@@ -40,7 +40,12 @@ Every row below is the worst over the corners tt (27 C, 1.8 V), ss_cold (0 C, 1.
 | CMRR at 50 Hz, worst of 20 mismatch samples | 60 dB or more | 75.6 dB (ff_hot) | 75.2 dB (tt) | met |
 | Whole channel in transient, 100 Hz tone (typical) | 33 to 35 dB | 33.95 dB (tt) | 33.91 dB (tt) | met |
 | Whole channel in transient, 100 Hz tone | 33 to 35 dB | 33.95 dB (ff_hot) | 33.90 dB (ff_hot) | met |
-| Model gain against the transistors | within 0.5 dB | not measured | not measured | open: no model yet |
+| Model gain against the transistors | within 0.5 dB | +0.047 dB (ff_hot) | +0.069 dB (ff_hot) | met |
+| Model's trimmed current against the transistors' (project row) | within 1% | +0.026% (ss_cold) | +0.052% (ss_cold) | met |
+| Model's current between its table points (project row) | within 0.5% | 0.142% (tt) | 0.068% (ff_hot) | met |
+| Model's own gain at 100 Hz (project row) | 33 to 35 dB | 33.996 dB (ss_cold) | 33.966 dB (ff_hot) | met |
+
+`doc/datasheet.md` is the user guide: pins, operating conditions, these rows, the curves, the input range and supply rejection, the trim procedure with its test time, the model's agreement, the limitations and the area.
 
 The noise at tt is 4.11 uVrms on the schematic and 4.15 uVrms on the extracted core, so the stretch of 4 uVrms is missed at tt and ff_hot and met at ss_cold (3.93 and 3.98 uVrms). The verdict of the channel's run is SIGNOFF OPEN. What is not done yet is listed in `signoff/pending`, which CI prints.
 
@@ -78,7 +83,11 @@ make test        # gm/ID charts, pytest, the layout, then signoff on both config
 
 ## Trim
 
-The tester measures I(VDDA) at mid code 8 at 27 C and 1.8 V, computes code = clamp(round(32 x 10 uA / I_mid - 24), 0, 15), sets it and measures again. A die passes when the second reading lies within 4.5% of 10 uA. That limit is the 8% window of the specification less the temperature and supply drift that the tester cannot see. The equation and its constants are defined once, in `model/trim_pkg.sv`, and the `trim` bench runs the package's own code in Icarus.
+The tester measures I(VDDA) at mid code 8 at 27 C and 1.8 V, computes code = clamp(round(32 x 10 uA / I_mid - 24), 0, 15), sets it and measures again. A die passes when the second reading lies within 4.5% of 10 uA, and when the two readings agree with the DAC's unit count within 3.0% (the ratio screen for a leak on VDDA). The 4.5% limit is the 8% window of the specification less the temperature and supply drift that the tester cannot see. The equations and constants are defined once, in `model/trim_pkg.sv`. The `trim` bench runs the package's own code in Icarus on the transistors, and the `model` bench runs the tester's task (`model/trim_tester.sv`) on the model across a grid of 16,281 dies at each corner and fails on any die that passes the check but leaves the window. `doc/datasheet.md` gives the procedure with its test time, and `doc/trim_screen.rst` the grid and the leak screen.
+
+## Model
+
+`model/afe_channel.sv` is a real-number SystemVerilog model of the channel with the macro's pins. Its parameters are a package that the `model` bench writes at each corner from block runs on the simulated netlist, so on the extracted core. The same bench simulates the transistor channel's gain at 100 Hz, runs the model in Icarus and prints `gain_error_db`, the model's own gain, corners and noise, and the trim bench's counts. `doc/datasheet.md` compares the model with the transistors at each corner.
 
 ## Layout of the repository
 
@@ -88,9 +97,11 @@ The tester measures I(VDDA) at mid code 8 at 27 C and 1.8 V, computes code = cla
 | `layout/` | The core's Magic Tcl script (`afe_core.tcl`), one file a drawn block, and the picture script |
 | `benches/` | ngspice decks, the trim command bench and their post scripts |
 | `sizing/` | gm/ID sweeps (`charts.py`), chart pictures, and the op-amp sizing script |
-| `model/` | Trim constants and code equation in SystemVerilog |
+| `model/` | The real-number channel model, the trim constants and equations, the tester's procedure, and the model's and trim benches in SystemVerilog |
 | `signoff/` | The locked limits, the channel's and the drawn core's configurations, and the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | Design review, design notes, plan changes and the gm/ID charts |
+| `doc/` | The datasheet, design review, design notes, plan changes, the trim screen, and the pictures |
 
-The chart pictures in `doc/` are generated by `sizing/plot_charts.py` (`make plots`), and `doc/afe_core_layout.png` by `layout/plot_layout.py` (`make layout_plot`).
+The chart pictures in `doc/` are generated by `sizing/plot_charts.py` (`make plots`), `doc/afe_core_layout.png` by `layout/plot_layout.py` (`make layout_plot`), and the datasheet's curves by `doc/plot_datasheet.py` (`make datasheet_plots`). `make datasheet_benches` runs the datasheet's benches that have no row (input range, supply rejection, trim settling and the DAC's mismatch), which CI does not run.
+
+The macro has no on-chip logic, so there is no digital flow, no OpenROAD script and no timing view. The trim code is a static input.

@@ -1,0 +1,204 @@
+# Elkwood-AFE datasheet
+
+Elkwood-AFE is one ECG/EEG input channel for a wearable monitoring chip, delivered as a hard macro on SKY130. It amplifies the difference between two electrodes by 50 (34 dB) from below 0.3 Hz to above 9 kHz, with at most 6 uVrms of input noise from 1 Hz to 1 kHz, and draws about 12.4 uA from a 1.62 V to 1.98 V supply over 0 to 70 C. The op-amp's bias current is trimmed in production by a 4-bit code, and this datasheet gives the tester's procedure.
+
+The channel is a capacitive-feedback amplifier. Each electrode drives a 10 pF MIM input capacitor, a 200 fF feedback capacitor sets the gain, and pseudo-resistors of series pfet_01v8 stages close the DC loop. A two-stage Miller op-amp with a pfet_01v8 input pair, sized by the gm/ID method, sits inside. A servo bias generator forces the 0.5 V reference across a res_high_po resistor, and its current reaches the op-amp through the trim DAC. The input and output rest at VCM = 0.7 x VREF = 0.35 V.
+
+## Block diagram
+
+```
+ IN_P --||Cin 10 pF--+--------------------------+
+                     |  ||Cf 200 fF             |
+                     |  ~~ pseudo-R ---------- VCM 0.35 V (cm_bias)
+                     +--(+)\                    |
+                           op-amp >---OUT----+--|--> to a 2 pF sampling load
+                     +--(-)/   |             |
+ IN_N --||Cin 10 pF--+         | ibias       |
+                     |  ||Cf   |             |
+                     |  ~~ pseudo-R ---------+
+                               |
+ VREF 0.5 V --> bias generator (servo, res_high_po) --> trim DAC (TRIM3..TRIM0) --> op-amp tail mirror
+```
+
+In the passband OUT - VCM = 50 (IN_P - IN_N). The channel does not invert.
+
+## Pins
+
+| Pin | Direction | Description |
+|---|---|---|
+| VDDA | supply | Op-amp core only, 1.62 V to 1.98 V. It must reach its own pad, because the tester trims on I(VDDA) alone |
+| VDDB | supply | Bias generator, trim DAC and VCM network, 1.62 V to 1.98 V |
+| VSS | ground | Ground and substrate |
+| VREF | input | 0.5 V reference |
+| IN_P, IN_N | input | Electrode inputs, AC-coupled through 10 pF each |
+| OUT | output | VCM + 50 (IN_P - IN_N), for a 2 pF sampling capacitor |
+| VCM | output | 0.35 V, 0.7 x VREF. Leave it unloaded, or load it only with high-impedance inputs |
+| TRIM0 to TRIM3 | input | Bias trim code, TRIM3 the most significant bit, static CMOS levels referred to VDDB |
+
+## Operating conditions
+
+| Condition | Value |
+|---|---|
+| VDDA, VDDB | 1.62 V to 1.98 V |
+| Ambient temperature | 0 C to 70 C |
+| VREF | 0.5 V, from 1 kOhm or less |
+| Electrode model used for every figure | 100 kOhm parallel 10 nF in series with each input |
+| Load on OUT | 2 pF |
+| Trim code | set once in production, then held |
+
+## Electrical characteristics
+
+Every row holds at the corners tt (27 C, 1.8 V), ss_cold (ss process, 0 C, 1.62 V) and ff_hot (ff process, 70 C, 1.98 V), and each figure is the worst of the three. The rows that the specification judges untrimmed are taken at mid code 8. The others are taken after the trim procedure below, with the code found at 27 C and 1.8 V for the corner's process and then held.
+
+Two runs of 2026-12-25 made the figures:
+
+- **Extracted**: `signoff run signoff/afe.toml`. The core (op-amp, capacitor array and both pseudo-resistors) is Magic's extracted netlist of the drawn layout, with its wiring capacitance. The bias generator, trim DAC, VCM network and the pseudo-resistors' well diodes stay schematic, because they are not drawn.
+- **Schematic**: `signoff sim signoff/afe.toml ac noise loop servo channel trim startup model --schematic`, with every block as its hand-written netlist and estimated wire loads.
+
+| Parameter | Limit | Schematic | Extracted core |
+|---|---|---|---|
+| Gain at 100 Hz, mid code | 33 dB to 35 dB | 33.95 dB (ff_hot) | 33.90 dB (ff_hot) |
+| Upper -3 dB corner | 1 kHz or more | 12.0 kHz (ss_cold) | 11.4 kHz (ss_cold) |
+| High-pass corner, at 0 C and 70 C | 1 Hz or less | 0.283 Hz (ff_hot, 70 C) | 0.275 Hz (ff_hot, 70 C) |
+| Input noise, 1 Hz to 1 kHz | 6 uVrms or less | 5.04 uVrms (ff_hot) | 5.04 uVrms (ff_hot) |
+| Input noise, stretch goal | 4 uVrms or less | missed, 5.04 uVrms (ff_hot) | missed, 5.04 uVrms (ff_hot) |
+| Loop phase margin | 55 deg or more | 89.1 deg (ff_hot) | 89.3 deg (ff_hot) |
+| Bias servo phase margin | 55 deg or more | 74.7 deg (ff_hot) | 74.7 deg (ff_hot) |
+| Bias start-up after a 1 us or 1 ms supply ramp | 100 us or less | 24.4 us (ss_cold, 1 us) | 24.4 us (ss_cold, 1 us) |
+| Op-amp current I(VDDA) after trim | 9.2 uA to 10.8 uA | 9.66 uA (ff_hot) | 9.66 uA (ff_hot) |
+| Total supply current after trim | 25 uA or less (tt) | 12.37 uA (tt) | 12.37 uA (tt) |
+| CMRR at 50 Hz, matched electrodes, worst of 20 mismatch samples | 60 dB or more | 75.6 dB (ff_hot) | 75.2 dB (tt) |
+| Gain of a 100 Hz tone in transient | 33 dB to 35 dB | 33.95 dB (ff_hot) | 33.90 dB (ff_hot) |
+| Model gain less transistor gain at 100 Hz | within 0.5 dB | +0.047 dB (ff_hot) | +0.069 dB (ff_hot) |
+
+The noise row is an estimate from `.noise` with noiseless electrodes. The pseudo-resistors' own noise, which BSIM4 does not show, is added from their measured conductance (0.19 uVrms at tt, 1.93 uVrms at ff_hot). At tt the noise is 4.11 uVrms on the schematic and 4.15 uVrms on the extracted core, so the 4 uVrms stretch goal is met only at ss_cold.
+
+## Typical performance curves
+
+The curves are drawn by `doc/plot_datasheet.py` (`make datasheet_plots`) from its own `signoff sim` runs on the extracted core. Each title names its bench.
+
+![Gain against frequency](gain_vs_frequency.png)
+
+Gain against frequency at mid code (`ac` bench). The high-pass corner moves by three decades over temperature, because the pseudo-resistors' conductance follows their junction leakage.
+
+![Input noise density](input_noise_density.png)
+
+Input-referred noise density from `.noise` (`noise` bench). The pseudo-resistors' added term is not in these curves.
+
+![Op-amp current against trim code](current_vs_code.png)
+
+I(VDDA) against the trim code, each corner's code swept at its own temperature and supply (`code_sweep` bench). One code step is 3.1% of the current.
+
+![100 Hz tone](tone_transient.png)
+
+OUT and 50 times the differential input for a 1 mV, 100 Hz tone with a 300 mV electrode offset at tt (`channel` bench).
+
+## Input range and supply rejection
+
+The output rests at VCM = 0.35 V, so its swing towards ground sets the input range: the second stage leaves saturation about 70 mV above ground. The table gives the differential peak input at which the output's THD reaches 1% at 100 Hz. Larger inputs clip.
+
+| Figure | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|
+| Input for 1% THD at 100 Hz, differential peak | 5.66 mV | 5.91 mV | 5.52 mV | `thd` |
+| THD at 1 mV peak | 0.011% | 0.008% | 0.022% | `thd` |
+| PSRR of VDDA at 50 Hz | 86.9 dB | 84.5 dB | 86.6 dB | `psrr` |
+| PSRR of VDDA at 1 kHz | 86.9 dB | 84.3 dB | 86.6 dB | `psrr` |
+| PSRR of VDDB at 50 Hz | 116.4 dB | 111.2 dB | 135.9 dB | `psrr` |
+| PSRR of VDDB at 1 kHz | 110.2 dB | 107.1 dB | 113.3 dB | `psrr` |
+
+PSRR is the differential gain over the gain from the supply to OUT, with the inputs at rest. VDDB reaches OUT through VCM, whose sensitivity to VDDB changes sign between the corners, so the 135.9 dB at ff_hot sits on a null. Expect about 108 dB once mismatch is counted. These figures come from `make datasheet_benches` (`signoff sim signoff/afe.toml thd psrr trim_settle`, every corner) on 2026-12-25, on the extracted core, and have no row of the specification.
+
+## Trim procedure
+
+The DAC gives I(code) in proportion to 24 + code, so one step is about 3.1% and the codes reach from -25% to +22% of mid code. This covers the spread of the res_high_po sheet resistance with room for mirror mismatch. The tester trims each die at 27 C and 1.8 V:
+
+1. Power the die at 1.8 V with code 8 on the trim pins, wait 200 us for the bias to start, and measure I(VDDA) = I_mid.
+2. Compute code = clamp(round(32 x 10 uA / I_mid - 24), 0, 15). A code on a clamp fails the die.
+3. Set the code, wait 10 us, and measure I(VDDA) = I_trim.
+4. Pass the die when I_trim lies within 4.5% of 10 uA and the ratio screen passes.
+
+Every reading is taken 10 us after the last code change. The 4.5% test limit is the 8% window less 2.5% for temperature and 1.0% for supply, which the tester cannot see. The ratio screen compares the two readings with the DAC's unit count: I_trim x 32 / (24 + code) must lie within 3.0% of I_mid. The constants and equations are defined once, in `model/trim_pkg.sv`, and the tester's steps are the `run_trim_screened` task of `model/trim_tester.sv`.
+
+VDDA must have its own pad. If VDDA and VDDB share a pad, the tester reads about 12.5 uA at mid code, computes code 1 and sets 7.9 uA, so every good die fails.
+
+### Test time
+
+| Step | Time |
+|---|---|
+| Bias start-up after a supply ramp, slowest corner (ss_cold) | 24.4 us |
+| Wait after power-up (`TRIM_POWER_UP_US`) | 200 us |
+| Settling of I(VDDA) to 0.1% after a code change, slowest corner (ss_cold, code 8 to 15) | 2.07 us |
+| Wait before each reading (`TRIM_SETTLE_US`) | 10 us |
+| Measuring time of each reading (`TRIM_MEASURE_US`, the tester's) | 1 ms |
+| Test time: one power-up wait and two readings | 2.22 ms |
+
+The start-up time is the `startup` row of the extracted run above. The settling time comes from `make datasheet_benches` (`signoff sim signoff/afe.toml trim_settle` at each corner, 2026-12-25, extracted core), a transient of I(VDDA) after the trim pins switch through 1 kOhm with 10 ns edges. The step from code 8 to code 0 settles in 0.72 us. The measuring time is set by the tester's current meter, not by the macro, so substitute your own.
+
+### Trim across the process spread
+
+The `model` bench runs the procedure on the real-number model at every corner, for that corner's measured currents and a fixed grid of dies about them: a process scale from 0.60 to 1.60 (which reaches past the trim range at both ends), and each DAC segment at -3, 0 and +3 sigma of its measured mismatch (16,281 dies). Each trimmed die is then read at five temperatures from 0 to 70 C and three supplies from 1.62 to 1.98 V. An escape is a die that passes the tester's check but leaves the 8% window somewhere.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Dies | 16,281 | 16,281 | 16,281 |
+| Pass the tester's check | 8,991 | 9,936 | 7,965 |
+| Escapes | 0 | 0 | 0 |
+| Fail the check but stay inside the window (overkill) | 1,462 | 1,580 | 1,305 |
+| Clamped code | 7,290 | 6,345 | 8,316 |
+| Worst error of a passing die over temperature and supply | 5.89% | 6.09% | 5.81% |
+| Worst ratio error of a passing die (screen limit 3.0%) | 2.39% | 2.39% | 2.39% |
+
+The counts are from the model on each corner's tables in the extracted run above.
+
+Every overkilled die sits on a clamp, where its clamped code still holds the window. `doc/trim_screen.rst` gives the grid and the DAC's mismatch.
+
+### Leak on VDDA
+
+A leak on VDDA adds to both readings. The tester then picks a lower code, and the op-amp runs below its target by the leak. The ratio screen sees the leak only when the trimmed code is away from mid code, because both readings move the ratio by L (8 - code) / 320 uA.
+
+| Trimmed code | 0 | 2 | 4 | 6 | 7 to 9 | 10 | 12 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|
+| Smallest leak rejected (uA) | 1.11 | 1.52 | 2.32 | 4.74 | not screened | 4.77 | 2.36 | 1.56 | 1.33 |
+
+These are the model's figures for a constant leak on a die without mismatch at the middle of its code (tt tables, trim bench). A die whose code lands at 6 to 10 can carry a leak of several uA and still pass.
+
+A leak through a junction is worse. One that grows as an n-well diode does reaches 1 uA at 70 C from 3 nA at 27 C, so neither reading sees it, and the die leaves the 8% window when hot. Of the trim bench's six such dies, all pass the check and the screen, and six escape at tt and ss_cold and five at ff_hot. The procedure cannot screen them. If your application needs them rejected, add a reading with VREF at 0 V, where I(VDDA) is the leak alone, at a raised temperature.
+
+## Behavioural model
+
+`model/afe_channel.sv` is a real-number SystemVerilog model of the channel with the macro's pins (VDDA, VDDB, VSS, VREF, IN_P, IN_N, OUT and VCM as `real`, TRIM0 to TRIM3 as `logic`). It computes the closed-loop response from the node equations of the two input nodes and the op-amp's open loop, then runs the differential input through one high-pass and one low-pass pole at the corners it finds, and clips OUT to the output swing. It adds input-referred noise from a seeded generator (a white floor, flicker from thirteen one-pole sections, and the pseudo-resistors' 1/f^2 term), and it gives I(VDDA) and I(VDDB) for the trim code, temperature and supply.
+
+Its parameters are the package `afe_corner_pkg`, which `benches/model.py` writes for each corner from block runs on the same netlist: the capacitor counts and parasitics read from the netlist with one simulated unit, the op-amp's open loop, the pair's capacitance and the pseudo-resistors' conductance in place, the op-amp's input noise, and the supply currents at codes 0, 1, 2, 4 and 8 at 0, 27 and 70 C and 1.62, 1.8 and 1.98 V. `tests/cases/afe_corner_pkg_tt.sv` is the tt package of the extracted core. A testbench sets the die's temperature with `dut.temperature_c`, and may set `process_scale`, `segment_error[0:3]` and `vdda_leak_a` for trim studies.
+
+| Figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Gain at 100 Hz, transistors | 33.907 dB | 33.915 dB | 33.897 dB |
+| Gain at 100 Hz, model (tone in Icarus) | 33.967 dB | 33.968 dB | 33.966 dB |
+| Model less transistors | +0.060 dB | +0.054 dB | +0.069 dB |
+| High-pass corner at the corner's temperature, model (transistors) | 3.53 mHz (3.59 mHz) | 80.8 uHz (93.6 uHz) | 0.278 Hz (0.275 Hz) |
+| Upper -3 dB corner, model (transistors) | 12.6 kHz (12.7 kHz) | 11.3 kHz (11.4 kHz) | 14.1 kHz (14.3 kHz) |
+| Input noise, 1 Hz to 1 kHz, model (transistors) | 4.11 uVrms (4.15) | 3.94 uVrms (3.98) | 4.90 uVrms (5.04) |
+| Trim code, model (transistors) | 8 (8) | 12 (12) | 4 (4) |
+| I(VDDA) after trim at the corner, model (transistors) | 9.904 uA (9.904) | 10.158 uA (10.153) | 9.658 uA (9.658) |
+| Largest current error between table points | 0.068% | 0.060% | 0.068% |
+
+The model's gain comes from a 100 Hz tone through the model in Icarus, and the transistor gain from an AC run of the whole channel in the same `model` bench. The two project rows `model_trim_current` (the model's trimmed current against the transistors' at the same code, within 1%) and `model_gain_window` (the model's own gain within 33 dB to 35 dB) hold at every corner. The model's upper corner and noise are printed for comparison and gate nothing.
+
+## Limitations
+
+- **Recovery after an electrode step.** A 300 mV step drives the output to a rail, and the pseudo-resistors must then move about 3 pC. After a rising step the output is back within 50 mV of rest in 1.75 s at tt and in 103 s at 0 C. A falling step is far slower, because the element conducts about ten times less in that polarity: 710 s at tt, and not back within 3000 s at 0 C (`recovery` bench, schematic, 2026-12-25).
+- **Input range.** A differential input beyond about 5.5 mV peak clips the output, so the channel suits ECG and EEG but not large artefacts.
+- **Leak screen.** Codes 6 to 10 are not screened for a constant leak on VDDA, and a leak that grows as a junction does is not screened at any code.
+- **Noise stretch goal.** 4 uVrms is met only at ss_cold.
+
+## Area and layout
+
+The core (capacitor array, op-amp and both pseudo-resistors) is 294.8 um x 165.4 um, 48,757 um2, as drawn and checked by `signoff run signoff/afe_core.toml` (no DRC error in the PDK's KLayout rules or Magic's full rules, LVS match). The bias generator, trim DAC and VCM network are not drawn yet.
+
+![Drawn core](afe_core_layout.png)
+
+The capacitor array is on the left, with the input units interleaved about a common centroid, both feedback units side by side in the middle row and a ring of dummies. The op-amp is on the right, with its input pair at the height of the array's pins. The two pseudo-resistors sit in the gap between them.
+
+The drawn core has two pins beyond those of the channel, `mid_p` and `mid_n`. They carry the pseudo-resistors' middle nodes to the simulation's well diodes. Leave them open.
+
+The macro has no on-chip logic, so it has no digital flow, no OpenROAD run and no timing views. The trim code is a static input.
