@@ -1,6 +1,6 @@
 # Elkwood-AFE datasheet
 
-Elkwood-AFE is one ECG/EEG input channel for a wearable monitoring chip, delivered as a hard macro on SKY130. It amplifies the difference between two electrodes by 50 (34 dB) from below 0.3 Hz to above 9 kHz, with at most 6 uVrms of input noise from 1 Hz to 1 kHz, and draws about 12.4 uA from a 1.62 V to 1.98 V supply over 0 to 70 C. The op-amp's bias current is trimmed in production by a 4-bit code, and this datasheet gives the tester's procedure.
+Elkwood-AFE is one ECG/EEG input channel for a wearable monitoring chip, delivered as a hard macro on SKY130. It amplifies the difference between two electrodes by 50 (34 dB) from below 0.3 Hz to above 11 kHz, with at most 6 uVrms of input noise from 1 Hz to 1 kHz, and draws about 12.4 uA from a 1.62 V to 1.98 V supply over 0 to 70 C. The op-amp's bias current is trimmed in production by a 4-bit code, and this datasheet gives the tester's procedure.
 
 The channel is a capacitive-feedback amplifier. Each electrode drives a 10 pF MIM input capacitor, a 200 fF feedback capacitor sets the gain, and pseudo-resistors of series pfet_01v8 stages close the DC loop. A two-stage Miller op-amp with a pfet_01v8 input pair, sized by the gm/ID method, sits inside. A servo bias generator forces the 0.5 V reference across a res_high_po resistor, and its current reaches the op-amp through the trim DAC. The input and output rest at VCM = 0.7 x VREF = 0.35 V.
 
@@ -79,7 +79,7 @@ The curves are drawn by `doc/plot_datasheet.py` (`make datasheet_plots`) from it
 
 ![Gain against frequency](gain_vs_frequency.png)
 
-Gain against frequency at mid code (`ac` bench). The high-pass corner moves by three decades over temperature, because the pseudo-resistors' conductance follows their junction leakage.
+Gain against frequency at mid code (`ac` bench). The high-pass corner moves by more than three decades between ss at 0 C and ff at 70 C, because the pseudo-resistors' conductance follows their junction leakage.
 
 ![Input noise density](input_noise_density.png)
 
