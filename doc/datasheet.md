@@ -156,11 +156,11 @@ Every overkilled die sits on a clamp, where its clamped code still holds the win
 
 A leak on VDDA adds to both readings. The tester then picks a lower code, and the op-amp runs below its target by the leak. The ratio screen sees the leak only when the trimmed code is away from mid code, because both readings move the ratio by L (8 - code) / 320 uA.
 
-| Trimmed code | 0 | 2 | 4 | 6 | 7 to 9 | 10 | 12 | 14 | 15 |
-|---|---|---|---|---|---|---|---|---|---|
-| Smallest leak rejected (uA) | 1.11 | 1.52 | 2.32 | 4.74 | not screened | 4.77 | 2.36 | 1.56 | 1.33 |
+| Trimmed code | 0 | 2 | 4 | 6 | 7 | 8, 9 | 10 | 12 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|---|
+| Smallest leak rejected (uA) | 1.11 | 1.52 | 2.32 | 4.74 | 9.59 | none | 4.77 | 2.36 | 1.56 | 1.33 |
 
-These are the model's figures for a constant leak on a die without mismatch at the middle of its code (tt tables, trim bench). A die whose code lands at 6 to 10 can carry a leak of several uA and still pass.
+These are the model's figures for a constant leak on a die without mismatch at the middle of its code, from the trim bench in the `model` bench of the extracted run above at tt. A die whose code lands at 6 to 10 can carry a leak of several uA and still pass.
 
 A leak through a junction is worse. One that grows as an n-well diode does reaches 1 uA at 70 C from 3 nA at 27 C, so neither reading sees it, and the die leaves the 8% window when hot. Of the trim bench's six such dies, all pass the check and the screen, and six escape at tt and ss_cold and five at ff_hot. The procedure cannot screen them. If your application needs them rejected, add a reading with VREF at 0 V, where I(VDDA) is the leak alone, at a raised temperature.
 
