@@ -592,6 +592,10 @@ def package_text(corner, parameters, tables):
             lines.append(f"  localparam int {name} = {value};")
         else:
             lines.append(f"  localparam real {name} = {value:.9e};")
+    lines += ["", "  // Axes of the current table"]
+    for name, values in (("TABLE_TEMP", TABLE_TEMPS_C), ("TABLE_VDD", TABLE_SUPPLIES_V)):
+        for place, value in zip(("LOW", "MID", "HIGH"), values):
+            lines.append(f"  localparam real {name}_{place} = {value!r};")
     lines += ["",
               "  // Supply current at the table's codes, temperatures and supplies, uA",
               "  function automatic real table_ua(input int rail, input int code_index,",
@@ -791,7 +795,7 @@ def main():
     print(f"gain_error_db = {model['model_gain_db'] - transistor_gain_db:.6g}")
     print(f"open_loop_gain_db = {20 * math.log10(open_loop['a0']):.6g}")
     print(f"gbw_hz = {open_loop['gbw_hz']:.6g}")
-    print(f"ibias_ua = {figures['ibias_a'] * 1e6:.6g}")
+    print(f"ibias_ua = {-figures['ibias_a'] * 1e6:.6g}")
     print(f"mid_code_current_ua = {op_mid:.6g}")
     print(f"g_n_s = {g_n:.6g}")
     print(f"feedback_units = {parameters['N_F_N']}")

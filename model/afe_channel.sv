@@ -158,7 +158,7 @@ module afe_channel #(
            + pseudo_res_density(frequency);
   endfunction
 
-  // Integrate 1 Hz to 1 kHz
+  // Integrate the density between two frequencies
   function automatic real integrated_noise_v(input real low_hz, input real high_hz);
     real kt;
     kt = BOLTZMANN * (TEMP_C + 273.15);
@@ -173,10 +173,12 @@ module afe_channel #(
                                   input real temp, input real vdd);
     int  ti, vi;
     real ft, fv, low, high;
-    ti = (temp < 27.0) ? 0 : 1;
-    vi = (vdd < 1.8) ? 0 : 1;
-    ft = (temp - ((ti == 0) ? 0.0 : 27.0)) / ((ti == 0) ? 27.0 : 43.0);
-    fv = (vdd - ((vi == 0) ? 1.62 : 1.8)) / 0.18;
+    ti = (temp < TABLE_TEMP_MID) ? 0 : 1;
+    vi = (vdd < TABLE_VDD_MID) ? 0 : 1;
+    ft = (ti == 0) ? (temp - TABLE_TEMP_LOW) / (TABLE_TEMP_MID - TABLE_TEMP_LOW)
+                   : (temp - TABLE_TEMP_MID) / (TABLE_TEMP_HIGH - TABLE_TEMP_MID);
+    fv = (vi == 0) ? (vdd - TABLE_VDD_LOW) / (TABLE_VDD_MID - TABLE_VDD_LOW)
+                   : (vdd - TABLE_VDD_MID) / (TABLE_VDD_HIGH - TABLE_VDD_MID);
     low  = table_ua(rail, code_index, ti, vi) * (1.0 - fv)
            + table_ua(rail, code_index, ti, vi + 1) * fv;
     high = table_ua(rail, code_index, ti + 1, vi) * (1.0 - fv)

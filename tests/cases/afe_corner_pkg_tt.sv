@@ -14,20 +14,28 @@ package afe_corner_pkg;
   localparam real C_IN_P_F = 1.079320000e-11;
   localparam real C_CROSS_P_F = 2.978360000e-14;
   localparam real C_FB_P_F = 5.276800000e-16;
-  localparam real C_NODE_P_F = 1.331822646e-11;
+  localparam real C_NODE_P_F = 1.331822897e-11;
   localparam real C_IN_N_F = 1.079174000e-11;
   localparam real C_CROSS_N_F = 3.071060000e-14;
   localparam real C_FB_N_F = 2.165657900e-13;
-  localparam real C_NODE_N_F = 1.338763245e-11;
-  localparam real C_PAIR_F = 2.170806079e-12;
+  localparam real C_NODE_N_F = 1.338763496e-11;
+  localparam real C_PAIR_F = 2.170808590e-12;
   localparam real G_P_S = 4.733294491e-15;
   localparam real G_N_S = 4.777995946e-15;
   localparam real A0 = 8.519318981e+04;
   localparam real POLE_1_HZ = 1.068942459e+01;
   localparam real POLE_2_HZ = 2.009834221e+07;
-  localparam real NOISE_WHITE_V2_HZ = 1.658419068e-15;
-  localparam real NOISE_FLICKER_V2 = 9.329230191e-13;
+  localparam real NOISE_WHITE_V2_HZ = 1.658394251e-15;
+  localparam real NOISE_FLICKER_V2 = 9.329136568e-13;
   localparam real VCM_OVER_VREF = 6.996820000e-01;
+
+  // Axes of the current table
+  localparam real TABLE_TEMP_LOW = 0.0;
+  localparam real TABLE_TEMP_MID = 27.0;
+  localparam real TABLE_TEMP_HIGH = 70.0;
+  localparam real TABLE_VDD_LOW = 1.62;
+  localparam real TABLE_VDD_MID = 1.8;
+  localparam real TABLE_VDD_HIGH = 1.98;
 
   // Supply current at the table's codes, temperatures and supplies, uA
   function automatic real table_ua(input int rail, input int code_index,
