@@ -182,11 +182,6 @@ def unit_counts(capacitors):
 
 # Block decks
 
-def supply_lines():
-    return ["VDDA vdda 0 {vdd}", "VDDB vddb 0 {vdd}",
-            "VREFSRC vref_src 0 0.5", "RREF vref_src vref 1k"]
-
-
 def trim_lines(code, level="{vdd}"):
     lines = []
     for bit, value in enumerate(code_bits(code)):
@@ -208,8 +203,9 @@ def biased_core_lines(title, header, netlist, feedback_net):
     feedback_net is the net of the core's fb port: out closes the loop, fb leaves it open.
     """
     lines = [title, f".include {header}", f".include {netlist}",
-             f".include {ROOT / 'cells' / 'bias_gen.sp'}"]
-    lines += supply_lines() + trim_lines(8) + electrode_lines(noisy=False)
+             f".include {ROOT / 'cells' / 'bias_gen.sp'}",
+             f".include {ROOT / 'benches' / 'channel_supplies.sp'}"]
+    lines += trim_lines(8) + electrode_lines(noisy=False)
     lines += [
         "Xbias vddb 0 vref idac icm bias_gen",
         "Xdac vddb 0 idac dac_out trim0 trim1 trim2 trim3 trim_dac",
