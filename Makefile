@@ -2,12 +2,15 @@
 PYTHON ?= python3
 CONFIG := signoff/afe.toml
 CORE_CONFIG := signoff/afe_core.toml
+BIAS_CONFIG := signoff/afe_bias.toml
+MACRO_CONFIG := signoff/afe_channel.toml
+LAYOUT_CELLS := afe_core afe_bias afe_channel
 CORNER ?= tt
 PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps charts sizing plots cap_array wire_loads layout layout_plot datasheet_plots datasheet_benches channel sim noise_schematic test pytest signoff clean
+.PHONY: all deps charts sizing plots cap_array layout layout_plot datasheet_plots datasheet_benches channel sim noise_schematic test pytest signoff clean
 
 all: charts sizing layout
 
@@ -34,20 +37,25 @@ plots: charts
 cap_array:
 	$(PYTHON) cells/gen_cap_array.py
 
-# Write the wire estimates of the blocks that stay schematic
-wire_loads:
-	$(PYTHON) cells/wire_loads.py
-
-# Draw the core. Magic can exit 0 after a script error, so a fresh GDS must appear.
+# Draw the core, the bias block and the macro, then the macro's LEF abstract.
+# Magic can exit 0 after a script error, so each output must appear fresh.
 layout:
 	@mkdir -p build/layout
-	@rm -f build/layout/afe_core.gds
-	@echo "layout: drawing the core with Magic"
-	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/afe_core.tcl </dev/null \
-	    >build/layout/magic.log 2>&1 || { tail -n 20 build/layout/magic.log; exit 1; }
-	@test -s build/layout/afe_core.gds || { tail -n 20 build/layout/magic.log; \
-	    echo "layout: Magic wrote no GDS"; exit 1; }
-	@echo "layout: wrote build/layout/afe_core.gds"
+	@for cell in $(LAYOUT_CELLS); do \
+	    rm -f build/layout/$$cell.gds; \
+	    echo "layout: drawing $$cell with Magic"; \
+	    magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl </dev/null \
+	        >build/layout/$$cell.log 2>&1 || { tail -n 20 build/layout/$$cell.log; exit 1; }; \
+	    test -s build/layout/$$cell.gds || { tail -n 20 build/layout/$$cell.log; \
+	        echo "layout: Magic wrote no GDS for $$cell"; exit 1; }; \
+	    echo "layout: wrote build/layout/$$cell.gds"; \
+	done
+	@rm -f build/layout/afe_channel.lef
+	@magic -dnull -noconsole -rcfile $(MAGICRC) layout/macro_lef.tcl </dev/null \
+	    >build/layout/macro_lef.log 2>&1 || { tail -n 20 build/layout/macro_lef.log; exit 1; }
+	@test -s build/layout/afe_channel.lef || { tail -n 20 build/layout/macro_lef.log; \
+	    echo "layout: Magic wrote no LEF"; exit 1; }
+	@echo "layout: wrote build/layout/afe_channel.lef"
 
 # Run the whole channel at one corner and print its gain
 channel: deps layout
@@ -79,6 +87,8 @@ pytest: charts
 
 signoff: layout
 	signoff run $(CORE_CONFIG)
+	signoff run $(BIAS_CONFIG)
+	signoff run $(MACRO_CONFIG)
 	signoff run $(CONFIG)
 
 test: pytest signoff noise_schematic

@@ -1,11 +1,11 @@
 Trim DAC segment currents and their mismatch
-.include cells/trim_dac.sp
 
-* supply
+* supply and reference
 VDD vdd 0 {vdd}
+VREF vref 0 0.5
 
-* input current from a resistor, about the 0.5 uA of the bias leg
-RIN vdd iin 2.4meg
+* bias block alone, its DAC fed by its own 0.5 uA leg
+XBIAS vdd 0 vref iout vcm trim0 trim1 trim2 trim3 gate gate afe_bias
 
 * output into a copy of the op-amp bias diode, with an ammeter
 VOUT idiode iout 0
@@ -21,17 +21,15 @@ RTRIM1 trim_src1 trim1 1k
 RTRIM2 trim_src2 trim2 1k
 RTRIM3 trim_src3 trim3 1k
 
-XDAC vdd 0 iin iout trim0 trim1 trim2 trim3 trim_dac
+.nodeset v(xbias.vr)=0.5
 
 .control
 * base current at code 0
 op
 let supply = v(vdd)
 set supply_v = "$&supply"
-let input = (v(vdd) - v(iin)) / 2.4meg * 1e6
 let base = i(vout) * 1e6
 set base_ua = "$&base"
-echo "dac_input_ua = $&input"
 echo "dac_base_ua = $&base"
 
 * Each op starts a new plot, so each result is kept in a string.

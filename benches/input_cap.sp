@@ -1,6 +1,6 @@
 Op-amp input capacitance in the channel
 .include cells/afe_channel.sp
-.include cells/bias_gen.sp
+.include cells/cap_counts.sp
 
 .include benches/channel_supplies.sp
 .include benches/mid_code.sp
@@ -13,7 +13,8 @@ Celectrode_p source_p in_p 10n
 Relectrode_n source_n in_n 100k noisy=0
 Celectrode_n source_n in_n 10n
 
-XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 afe_channel
+XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 mid_p mid_n afe_channel
+XWELLS 0 mid_p vcm mid_n out well_diodes
 Cload out 0 2p
 
 * one capacitor unit, to read Cin and Cf at this corner
@@ -64,10 +65,12 @@ set input_cap_signal = $&gain_signal
 alter vsource_p ac = 0
 
 * Take Cp, the capacitance beyond Cin and Cf, from each half
-let c_f = $input_cap_unit
-let c_in = 50 * $input_cap_unit
-let cp_n_pf = ($input_cap_gain_n * c_f - c_in - c_f) * 1e12
-let cp_p_pf = ($input_cap_gain_p * c_f - c_in - c_f) * 1e12
+let c_f_n = cf_n_units * $input_cap_unit
+let c_in_n = cin_n_units * $input_cap_unit
+let c_f_p = cf_p_units * $input_cap_unit
+let c_in_p = cin_p_units * $input_cap_unit
+let cp_n_pf = ($input_cap_gain_n * c_f_n - c_in_n - c_f_n) * 1e12
+let cp_p_pf = ($input_cap_gain_p * c_f_p - c_in_p - c_f_p) * 1e12
 let cp_pf = (cp_n_pf + cp_p_pf) / 2
 print cp_n_pf cp_p_pf cp_pf
 

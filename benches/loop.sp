@@ -1,5 +1,5 @@
 Loop gain of the channel, Tian probe between out and fb
-.include cells/bias_gen.sp
+.include cells/afe_channel.sp
 
 .include benches/channel_supplies.sp
 .include benches/mid_code.sp
@@ -10,17 +10,10 @@ CEP 0 in_p 10n
 REN 0 in_n 100k
 CEN 0 in_n 10n
 
-* Channel wired as afe_channel, with out and fb brought out apart.
-* The instance names match the channel's, so the shared starting point applies.
-.subckt channel_open VDDA VDDB VSS VREF IN_P IN_N OUT FB VCM TRIM0 TRIM1 TRIM2 TRIM3
-Xbias VDDB VSS VREF idac icm bias_gen
-Xdac VDDB VSS idac ibias TRIM0 TRIM1 TRIM2 TRIM3 trim_dac
-Xcm VSS icm VCM cm_bias
-Xcore VDDA VSS IN_P IN_N VCM ibias OUT FB mid_p mid_n afe_core
-Xwells VSS mid_p VCM mid_n FB well_diodes
-.ends channel_open
-
-XDUT vdda vddb 0 vref in_p in_n out fb vcm trim0 trim1 trim2 trim3 channel_open
+* Channel with out and fb brought out apart, servo loop closed
+XDUT vdda vddb 0 vref in_p in_n out fb servo servo vcm trim0 trim1 trim2 trim3 mid_p mid_n
++ afe_channel_open
+XWELLS 0 mid_p vcm mid_n fb well_diodes
 CLOAD out 0 2p
 
 * Middlebrook probe at the break, out drives fb

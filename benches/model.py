@@ -203,14 +203,11 @@ def biased_core_lines(title, header, netlist, feedback_net):
     feedback_net is the net of the core's fb port: out closes the loop, fb leaves it open.
     """
     lines = [title, f".include {header}", f".include {netlist}",
-             f".include {ROOT / 'cells' / 'bias_gen.sp'}",
              f".include {ROOT / 'benches' / 'channel_supplies.sp'}"]
     lines += trim_lines(8) + electrode_lines(noisy=False)
     lines += [
-        "Xbias vddb 0 vref idac icm bias_gen",
-        "Xdac vddb 0 idac dac_out trim0 trim1 trim2 trim3 trim_dac",
+        "Xbias vddb 0 vref dac_out vcm trim0 trim1 trim2 trim3 servo servo afe_bias",
         "VIBIAS dac_out ibias 0",
-        "Xcm 0 icm vcm cm_bias",
         f"Xcore vdda 0 in_p in_n vcm ibias out {feedback_net} mid_p mid_n afe_core",
         f"Xwells 0 mid_p vcm mid_n {feedback_net} well_diodes",
         "CLOAD out 0 2p",
@@ -344,10 +341,10 @@ def current_deck(header, netlist, label, supply, codes, gmin=None, confirm=False
     lines = [f"* model block run, supply currents at {label}",
              f".include {header}", f".include {netlist}",
              f".include {ROOT / 'cells' / 'afe_channel.sp'}",
-             f".include {ROOT / 'cells' / 'bias_gen.sp'}",
              f".include {ROOT / 'benches' / 'channel_supplies.sp'}"]
     lines += trim_lines(8) + electrode_lines()
-    lines += ["XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 afe_channel",
+    lines += ["XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 mid_p mid_n afe_channel",
+             "XWELLS 0 mid_p vcm mid_n out well_diodes",
               "CLOAD out 0 2p",
               f".include {ROOT / 'benches' / 'channel_nodeset.sp'}",
               ".control"]
@@ -417,14 +414,14 @@ def channel_gain_deck(header, netlist):
     lines = ["* model bench, transistor channel gain at 100 Hz",
              f".include {header}", f".include {netlist}",
              f".include {ROOT / 'cells' / 'afe_channel.sp'}",
-             f".include {ROOT / 'cells' / 'bias_gen.sp'}",
              f".include {ROOT / 'benches' / 'channel_supplies.sp'}",
              f".include {ROOT / 'benches' / 'mid_code.sp'}",
              "VSRCP src_p 0 dc 0 ac 0.5",
              "VSRCN src_n 0 dc 0 ac 0.5 180",
              "REP src_p in_p 100k", "CEP src_p in_p 10n",
              "REN src_n in_n 100k", "CEN src_n in_n 10n",
-             "XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 afe_channel",
+             "XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 mid_p mid_n afe_channel",
+             "XWELLS 0 mid_p vcm mid_n out well_diodes",
              "CLOAD out 0 2p",
              f".include {ROOT / 'benches' / 'channel_nodeset.sp'}",
              ".control", "op", "ac lin 1 100 100",

@@ -1,6 +1,6 @@
 Input-referred noise of the channel
 .include cells/afe_channel.sp
-.include cells/bias_gen.sp
+.include cells/cap_counts.sp
 
 .include benches/channel_supplies.sp
 .include benches/mid_code.sp
@@ -13,7 +13,8 @@ Celectrode_p source_p in_p 10n
 Relectrode_n source_n in_n 100k noisy=0
 Celectrode_n source_n in_n 10n
 
-XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 afe_channel
+XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 mid_p mid_n afe_channel
+XWELLS 0 mid_p vcm mid_n out well_diodes
 Cload out 0 2p
 
 * one capacitor unit, to read Cin at this corner
@@ -49,13 +50,13 @@ alter vprobe_c ac = 0
 alter vsource_p ac = 1
 alter vsource_n ac = 0
 ac lin 1 1m 1m
-let w_cin = 2 * pi * real(frequency) * 50 * $noise_cunit
+let w_cin = 2 * pi * real(frequency) * cin_p_units * $noise_cunit
 let g_p = real(j(w_cin) * (v(in_p) - v(xdut.xcore.inp)) / (v(xdut.xcore.inp) - v(vcm)))
 set noise_gp = $&g_p
 alter vsource_p ac = 0
 alter vsource_n ac = 1
 ac lin 1 1m 1m
-let w_cin = 2 * pi * real(frequency) * 50 * $noise_cunit
+let w_cin = 2 * pi * real(frequency) * cin_n_units * $noise_cunit
 let g_n = real(j(w_cin) * (v(in_n) - v(xdut.xcore.inn)) / (v(xdut.xcore.inn) - v(out)))
 set noise_gn = $&g_n
 alter vsource_n ac = 0

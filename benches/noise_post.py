@@ -7,10 +7,11 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(1, str(Path(__file__).resolve().parent.parent / "cells"))
 from op_guard import OperatingPointError, check_log  # noqa: E402
+import gen_cap_array  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
-INPUT_UNITS = 50
 LOWER_FREQUENCY_HZ = 1.0
 TERMS_FILE = "noise_terms.txt"
 REQUIRED = ("sim_vrms", "g_p_s", "g_n_s", "c_unit_f", "temperature_c")
@@ -43,12 +44,20 @@ def read_terms(path):
     return terms
 
 
-def pseudo_res_vrms(conductances, input_capacitance, temperature_k,
-                    lower_frequency=LOWER_FREQUENCY_HZ):
-    """kT G / (pi^2 Cin^2 f1) per side, from f1 up, summed in power."""
+def input_units():
+    """Cin units of each side, from the capacitor array's placement map."""
+    totals = gen_cap_array.counts(gen_cap_array.parse_map())
+    return totals["P"], totals["N"]
+
+
+def pseudo_res_vrms(sides, temperature_k, lower_frequency=LOWER_FREQUENCY_HZ):
+    """kT G / (pi^2 Cin^2 f1) per side, from f1 up, summed in power.
+
+    sides holds (conductance, input capacitance) of each element.
+    """
     power = sum(BOLTZMANN * temperature_k * conductance
-                / (math.pi ** 2 * input_capacitance ** 2 * lower_frequency)
-                for conductance in conductances)
+                / (math.pi ** 2 * capacitance ** 2 * lower_frequency)
+                for conductance, capacitance in sides)
     return math.sqrt(power)
 
 
@@ -62,9 +71,9 @@ def combine(terms):
         raise TermsError(f"sim_vrms = {terms['sim_vrms']:g} V is negative")
 
     temperature_k = terms["temperature_c"] + 273.15
-    input_capacitance = INPUT_UNITS * terms["c_unit_f"]
-    added = pseudo_res_vrms((terms["g_p_s"], terms["g_n_s"]),
-                            input_capacitance, temperature_k)
+    units_p, units_n = input_units()
+    added = pseudo_res_vrms(((terms["g_p_s"], units_p * terms["c_unit_f"]),
+                             (terms["g_n_s"], units_n * terms["c_unit_f"])), temperature_k)
     total = math.hypot(terms["sim_vrms"], added)
     return {"vin_rms_uv": total * 1e6,
             "sim_uv": terms["sim_vrms"] * 1e6,

@@ -1,6 +1,5 @@
 Recovery of the channel from an electrode step
 .include cells/afe_channel.sp
-.include cells/bias_gen.sp
 
 .include benches/channel_supplies.sp
 .include benches/mid_code.sp
@@ -12,7 +11,8 @@ Celectrode_p source_p in_p 10n
 Relectrode_n 0 in_n 100k
 Celectrode_n 0 in_n 10n
 
-XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 afe_channel
+XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 mid_p mid_n afe_channel
+XWELLS 0 mid_p vcm mid_n out well_diodes
 Cload out 0 2p
 .include benches/channel_nodeset.sp
 

@@ -1,29 +1,26 @@
-Bias servo loop gain, Tian probe between servo_amp and bias_core
+Bias servo loop gain, Tian probe between the servo output and the pass-device gate
 
 * drive supply and reference
 Vsup vdd 0 {vdd}
 Vref vref_source 0 0.5
 Rref vref_source vref 1k
 
-* open the loop at the pass-device gate
-Xamp vdd 0 vr vref out bias servo_amp
+* open the loop between the block's break ports, servo output to pass-device gate
+Xbias vdd 0 vref iout vcm trim0 trim1 trim2 trim3 out gate afe_bias
 Vinj gate out dc 0 ac 0
 Iinj 0 gate dc 0 ac 0
-Xcore vdd 0 gate vr bias idac icm bias_core
 
-* load the mirror outputs with their own blocks at mid code
-Xdac vdd 0 idac iout trim0 trim1 trim2 trim3 trim_dac
+* load the DAC output at mid code
 Vout iout 0 0.8
 Rtrim0 trim0 0 1k
 Rtrim1 trim1 0 1k
 Rtrim2 trim2 0 1k
 Rtrim3 trim3 vdd 1k
-Xcm 0 icm vcm cm_bias
 
 .control
-save v(gate) v(out) i(vinj) v(vr) v(vref)
+save v(gate) v(out) i(vinj) v(xbias.vr) v(vref)
 op
-let vr_v = v(vr)
+let vr_v = v(xbias.vr)
 let vref_v = v(vref)
 print vr_v vref_v
 

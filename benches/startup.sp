@@ -5,10 +5,8 @@ Vsup vdd 0 pwl(0 0 {ramp} {vdd})
 Vref vref_source 0 0.5
 Rref vref_source vref 1k
 
-* load the bias generator with its own blocks
-Xbias vdd 0 vref idac icm bias_gen
-Xdac vdd 0 idac iout trim0 trim1 trim2 trim3 trim_dac
-Xcm 0 icm vcm cm_bias
+* bias block alone, servo loop closed
+Xbias vdd 0 vref iout vcm trim0 trim1 trim2 trim3 gate gate afe_bias
 
 * stand in for the op-amp's M8 on the same supply
 Xm8 iout iout vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -18,8 +16,6 @@ Rtrim0 trim0 0 1k
 Rtrim1 trim1 0 1k
 Rtrim2 trim2 0 1k
 Rtrim3 trim3 vdd 1k
-
-.include cells/bias_gen.sp
 
 .control
 save v(xbias.vr) v(vref) v(vdd)
@@ -32,7 +28,7 @@ if max_step > 0.2u
 end
 tran $&max_step $&stop_time 0 $&max_step
 
-* compare vr with the reference at the bias_gen pin
+* compare vr with the reference at the block's pin
 let error = abs(v(xbias.vr) - v(vref))/v(vref)
 let final_error = error[length(error)-1]
 let t_in = -1

@@ -19,7 +19,7 @@ from op_guard import OperatingPointError, check_log as check_operating_point  # 
 ROOT = Path(__file__).resolve().parent.parent
 TRIM_PACKAGE = ROOT / "model" / "trim_pkg.sv"
 TRIM_CALCULATOR = ROOT / "model" / "trim_calc.sv"
-PARENT_CELLS = ["cells/afe_channel.sp", "cells/bias_gen.sp"]
+PARENT_CELLS = ["cells/afe_channel.sp"]
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -76,7 +76,8 @@ def channel_deck(header_path, netlist_path, code, analysis):
     for bit, level in enumerate(code_bits(code)):
         rail = "vddb" if level else "0"
         lines.append(f"RTRIM{bit} {rail} trim{bit} 1k")
-    lines.append("XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 afe_channel")
+    lines.append("XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 mid_p mid_n afe_channel")
+    lines.append("XWELLS 0 mid_p vcm mid_n out well_diodes")
     lines.append(f".include {ROOT / 'benches' / 'channel_nodeset.sp'}")
     lines += [".control", "op"]
     lines += [

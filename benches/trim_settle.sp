@@ -1,6 +1,5 @@
 Supply current settling after a trim code change
 .include cells/afe_channel.sp
-.include cells/bias_gen.sp
 
 .include benches/channel_supplies.sp
 
@@ -23,7 +22,8 @@ Celectrode_p source_p in_p 10n
 Relectrode_n source_n in_n 100k
 Celectrode_n source_n in_n 10n
 
-XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 afe_channel
+XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 mid_p mid_n afe_channel
+XWELLS 0 mid_p vcm mid_n out well_diodes
 Cload out 0 2p
 
 .include benches/channel_nodeset.sp

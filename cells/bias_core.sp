@@ -64,27 +64,4 @@ XSU13 run kill vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 XS1 s1 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trickle stack, about 0.1 uA while run is low
 XS2 s2 run s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS3 bias run s2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire estimates, written by cells/wire_loads.py
-Cwire_bias bias vss 2f
-Cwire_gate gate vss 14f
-Cwire_icm icm vss 3.5f
-Cwire_idac idac vss 3.5f
-Cwire_kill kill vss 3f
-Cwire_p1 p1 vss 2f
-Cwire_p2 p2 vss 2f
-Cwire_p3 p3 vss 2f
-Cwire_p4 p4 vss 2f
-Cwire_p5 p5 vss 2f
-Cwire_p6 p6 vss 2f
-Cwire_p7 p7 vss 2f
-Cwire_r1 r1 vss 2f
-Cwire_r2 r2 vss 2f
-Cwire_r3 r3 vss 2f
-Cwire_r4 r4 vss 2f
-Cwire_run run vss 3.5f
-Cwire_s1 s1 vss 2f
-Cwire_s2 s2 vss 2f
-Cwire_sense sense vss 3f
-Cwire_vr vr vss 6.5f
 .ends bias_core

@@ -24,14 +24,4 @@ XC7 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC8 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC9 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC10 vcm vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
-* wire estimates, written by cells/wire_loads.py
-Cwire_icm icm vss 1.5f
-Cwire_r1 r1 vss 2f
-Cwire_r2 r2 vss 2f
-Cwire_r3 r3 vss 2f
-Cwire_r4 r4 vss 2f
-Cwire_r5 r5 vss 2f
-Cwire_r6 r6 vss 2f
-Cwire_vcm vcm vss 7f
 .ends cm_bias

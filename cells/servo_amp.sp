@@ -30,12 +30,4 @@ XC13 n1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC14 n1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC15 n1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 XC16 n1 vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
-* wire estimates, written by cells/wire_loads.py
-Cwire_bias bias vss 2f
-Cwire_inn inn vss 1.5f
-Cwire_inp inp vss 1.5f
-Cwire_n1 n1 vss 10.5f
-Cwire_n3 n3 vss 3f
-Cwire_out out vss 1.5f
 .ends servo_amp

@@ -105,26 +105,4 @@ XIP3 tn3 trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 
 XIN3 tn3 trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XBP3 t3 tn3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XBN3 t3 tn3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* wire estimates, written by cells/wire_loads.py
-Cwire_g0 g0 vss 2.5f
-Cwire_g1 g1 vss 3f
-Cwire_g2 g2 vss 4f
-Cwire_g3 g3 vss 6f
-Cwire_iin iin vss 25f
-Cwire_iout iout vss 2f
-Cwire_t0 t0 vss 2.5f
-Cwire_t1 t1 vss 2.5f
-Cwire_t2 t2 vss 2.5f
-Cwire_t3 t3 vss 2.5f
-Cwire_tn0 tn0 vss 3.5f
-Cwire_tn1 tn1 vss 3.5f
-Cwire_tn2 tn2 vss 3.5f
-Cwire_tn3 tn3 vss 3.5f
-Cwire_trim0 trim0 vss 2f
-Cwire_trim1 trim1 vss 2f
-Cwire_trim2 trim2 vss 2f
-Cwire_trim3 trim3 vss 2f
-Cwire_xin xin vss 9.5f
-Cwire_xout xout vss 21.5f
 .ends trim_dac

@@ -72,17 +72,20 @@ proc core_centre {rect} {
     return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
 }
 
-# Label a net on a copy of its metal; ports also become pins of the cell
+# Label a net on a copy of its metal; ports also become pins of the cell and are kept
 proc core_label {name rect {kind net}} {
     lassign $rect layer x1 y1 x2 y2
     core_paint $layer $x1 $y1 $x2 $y2
     label $name c $layer
     if {$kind eq "port"} {
         port make
+        dict set ::core_ports $name $rect
     }
 }
 
-if {[catch {
+# Draw the core into cell afe_core and return its port rectangles
+proc draw_afe_core {} {
+    set ::core_ports [dict create]
     foreach block {opamp cap_array pseudo_res} {
         source layout/$block.tcl
     }
@@ -197,10 +200,19 @@ if {[catch {
     core_label mir $amp_pin(mir)
 
     select clear
-    puts "layout: writing build/layout/afe_core.gds"
-    gds write build/layout/afe_core.gds
-} message]} {
-    puts stderr "layout: error: $message"
-    exit 1
+    return $::core_ports
 }
-quit -noprompt
+
+# Write the core's GDS when the script is run on its own. The macro's script sets
+# layout_procs_only first, so that sourcing this file only defines the procs.
+if {![info exists layout_procs_only]} {
+    if {[catch {
+        draw_afe_core
+        puts "layout: writing build/layout/afe_core.gds"
+        gds write build/layout/afe_core.gds
+    } message]} {
+        puts stderr "layout: error: $message"
+        exit 1
+    }
+    quit -noprompt
+}

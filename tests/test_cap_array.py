@@ -9,6 +9,7 @@ import pytest
 ROOT = Path(__file__).resolve().parent.parent
 GENERATOR = ROOT / "cells" / "gen_cap_array.py"
 COMMITTED = ROOT / "cells" / "cap_array.sp"
+COMMITTED_COUNTS = ROOT / "cells" / "cap_counts.sp"
 
 sys.path.insert(0, str(GENERATOR.parent))
 import gen_cap_array  # noqa: E402
@@ -34,8 +35,20 @@ def grid():
 def test_committed_array_matches_generator(tmp_path):
     output = tmp_path / "cap_array.sp"
     print("regenerating the capacitor array")
-    subprocess.run([sys.executable, str(GENERATOR), "--output", str(output)], check=True)
+    counts = tmp_path / "cap_counts.sp"
+    subprocess.run([sys.executable, str(GENERATOR), "--output", str(output),
+                    "--counts", str(counts)], check=True)
     assert output.read_text() == COMMITTED.read_text()
+    assert counts.read_text() == COMMITTED_COUNTS.read_text()
+
+
+def test_count_include_names_each_group(grid):
+    text = gen_cap_array.counts_include(grid)
+    print(text)
+    assert ".csparam cin_p_units=50" in text
+    assert ".csparam cin_n_units=50" in text
+    assert ".csparam cf_n_units=1" in text
+    assert ".csparam cf_p_units=1" in text
 
 
 def test_map_counts(grid):
