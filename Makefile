@@ -74,9 +74,10 @@ datasheet_benches: deps layout
 	signoff sim $(CONFIG) thd psrr trim_settle --out build/datasheet/figures
 	signoff sim $(CONFIG) dac_mismatch --corner tt --samples 30 --out build/datasheet/dac_mismatch
 
-# Redraw the committed layout picture
+# Redraw the committed layout pictures of the core and the whole macro
 layout_plot: layout
 	$(PYTHON_EXE) layout/plot_layout.py
+	$(PYTHON_EXE) layout/plot_layout.py --gds build/layout/afe_channel.gds --output doc/afe_channel_layout.png
 
 # Redraw the datasheet curves from fresh runs at every corner
 datasheet_plots: deps layout

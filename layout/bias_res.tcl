@@ -25,8 +25,9 @@ proc draw_bias_res {} {
     puts "bias_res: generating the array"
 
     # Fifteen units in one guard ring, a dummy at each end
+    set length 100
     set array [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
-        w 0.35 l 100 nx 15]
+        w 0.35 l $length nx 15]
 
     load res_block
     select top cell
@@ -35,25 +36,27 @@ proc draw_bias_res {} {
     snap internal
 
     # Internal units of 5 nm. Offsets are read from the generator's output for
-    # w 0.35 l 100 nx 15: unit pitch 0.83 um, end pads 0.25 um wide from 49.945 um
-    # to 52.05 um off centre, ring contacts 0.17 um wide from 6.465 um and 52.56 um.
+    # w 0.35 nx 15: unit pitch 0.83 um, end pads 0.25 um wide ending 2.05 um past
+    # half the length, ring contacts 0.17 um wide at 6.465 um. Every offset along
+    # the units is taken from half their length, so they follow the length.
+    set half_length [expr {$length * 100}]
     set pitch 166
     set half_pad 25
-    set pad_top 10410
+    set pad_top [expr {$half_length + 410}]
     set ring_x 1310
     set well_x 1363
     set array_x $well_x
-    set array_y 10900
+    set array_y [expr {$half_length + 900}]
     box values 0 0 0 0
     getcell $array child 0 0 parent $array_x $array_y
     identify xres
 
     # Ends and tracks, as offsets from the array centre
-    set via_y 10200
-    set near {10450 10520}
-    set far {10590 10660}
-    set jog {-10800 -10736}
-    set bottom -10900
+    set via_y [expr {$half_length + 200}]
+    set near [list [expr {$half_length + 450}] [expr {$half_length + 520}]]
+    set far [list [expr {$half_length + 590}] [expr {$half_length + 660}]]
+    set jog [list [expr {-$half_length - 800}] [expr {-$half_length - 736}]]
+    set bottom [expr {-$half_length - 900}]
 
     # Units 2 4 7 10 12 form the bias chain and the rest the cm_bias chain, so both
     # groups share the centroid at unit 7. Each join is listed as its units and side.

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-# Layout picture of the drawn core
-"""Draws build/layout/afe_core.gds into doc/afe_core_layout.png with the PDK's layer colours.
+# Layout picture of a drawn cell
+"""Draws a GDS (by default the core's) into a PNG with the PDK's layer colours.
 
 Run it with the Python that has the klayout module ($PYTHON_EXE), after 'make layout'.
 """
