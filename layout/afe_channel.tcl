@@ -15,6 +15,8 @@ if {[catch {
     # Floorplan: the core with its array on the west side, the bias block beside the
     # op-amp to the east, a 6 um gap between them for VDDA, ibias and VREF, and a
     # channel along the south edge for VCM and OUT. A substrate ring runs around both.
+    # Runs that reach an edge stop half their width short of it, so that the pins end on
+    # the macro's outline and nothing lies outside it.
     set core_x 1200
     set core_y 1600
     set bias_x 61356
@@ -87,14 +89,14 @@ if {[catch {
     lassign [wiring_centre $core_pin(vdda)] vdda_pin_x vdda_pin_y
     wiring_run metal2 200 $vdda_pin_x $vdda_pin_y $vdda_x $vdda_pin_y
     wiring_stack $vdda_x $vdda_pin_y metal2 metal4
-    wiring_run metal4 200 $vdda_x $vdda_pin_y $vdda_x $height
+    wiring_run metal4 200 $vdda_x $vdda_pin_y $vdda_x [expr {$height - 100}]
 
     # VREF from the bias block up the gap to the north edge on metal3
     set vref_x 60950
     lassign [wiring_centre $bias_pin(vref)] vref_pin_x vref_pin_y
     wiring_run metal4 80 $vref_pin_x $vref_pin_y $vref_x $vref_pin_y
     wiring_stack $vref_x $vref_pin_y metal3 metal4
-    wiring_run metal3 80 $vref_x $vref_pin_y $vref_x $height
+    wiring_run metal3 80 $vref_x $vref_pin_y $vref_x [expr {$height - 40}]
 
     # VCM along the south channel on metal4, from the core's port to the east edge,
     # joined by the bias block's port on the way
@@ -103,14 +105,14 @@ if {[catch {
     lassign [wiring_centre $bias_pin(vcm)] bias_vcm_x bias_vcm_y
     wiring_run metal2 80 $core_vcm_x $core_vcm_y $core_vcm_x $vcm_y
     wiring_stack $core_vcm_x $vcm_y metal2 metal4
-    wiring_run metal4 100 $core_vcm_x $vcm_y $width $vcm_y
+    wiring_run metal4 100 $core_vcm_x $vcm_y [expr {$width - 50}] $vcm_y
     wiring_run metal4 100 $bias_vcm_x $bias_vcm_y $bias_vcm_x $vcm_y
 
     # OUT down beside the op-amp on metal4, then east on metal3 above VCM
     set out_run_y 1100
     wiring_run metal4 80 $out_x $out_y $out_x $out_run_y
     wiring_stack $out_x $out_run_y metal3 metal4
-    wiring_run metal3 120 $out_x $out_run_y $width $out_run_y
+    wiring_run metal3 120 $out_x $out_run_y [expr {$width - 60}] $out_run_y
 
     # Inputs to the west edge, IN_N below IN_P
     lassign $core_pin(in_p) layer x1 y1 x2 y2
@@ -138,14 +140,14 @@ if {[catch {
     set mid_n_via_y [expr {$mid_n_y + 150}]
     wiring_paint metal2 [expr {$mid_n_x - 32}] $mid_n_y [expr {$mid_n_x + 32}] $mid_n_via_y
     wiring_stack $mid_n_x $mid_n_via_y metal2 metal4
-    wiring_run metal4 80 $mid_n_x $mid_n_via_y $mid_n_x $height
+    wiring_run metal4 80 $mid_n_x $mid_n_via_y $mid_n_x [expr {$height - 40}]
     lassign [wiring_centre $core_pin(mid_p)] mid_p_x mid_p_y
     set mid_p_via_y [expr {$mid_p_y - 150}]
     set mid_p_up_x [expr {$mid_p_x - 400}]
     wiring_paint metal2 [expr {$mid_p_x - 32}] $mid_p_via_y [expr {$mid_p_x + 32}] $mid_p_y
     wiring_stack $mid_p_x $mid_p_via_y metal2 metal4
     wiring_run metal4 80 $mid_p_x $mid_p_via_y $mid_p_up_x $mid_p_via_y
-    wiring_run metal4 80 $mid_p_up_x $mid_p_via_y $mid_p_up_x $height
+    wiring_run metal4 80 $mid_p_up_x $mid_p_via_y $mid_p_up_x [expr {$height - 40}]
 
     # Ground pin on the south edge, from the ring
     set vss_pin_x 3000
