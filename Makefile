@@ -10,7 +10,7 @@ PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all deps charts sizing plots cap_array layout layout_plot datasheet_plots datasheet_benches channel sim noise_schematic test pytest signoff clean
+.PHONY: all deps charts sizing plots cap_array layout layout_plot datasheet_plots datasheet_benches channel sim noise_schematic test pytest signoff signoff_core signoff_bias signoff_macro clean
 
 all: charts sizing layout
 
@@ -86,11 +86,19 @@ datasheet_plots: deps layout
 pytest: charts
 	$(PYTHON) -m pytest -q tests
 
+# The three drawn cells are judged side by side, each log kept whole, then the channel
 signoff: layout
-	signoff run $(CORE_CONFIG)
-	signoff run $(BIAS_CONFIG)
-	signoff run $(MACRO_CONFIG)
+	$(MAKE) -j3 --output-sync=target signoff_core signoff_bias signoff_macro
 	signoff run $(CONFIG)
+
+signoff_core:
+	signoff run $(CORE_CONFIG)
+
+signoff_bias:
+	signoff run $(BIAS_CONFIG)
+
+signoff_macro:
+	signoff run $(MACRO_CONFIG)
 
 test: pytest signoff noise_schematic
 	@echo "pending rows:"; cat signoff/pending

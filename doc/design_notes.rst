@@ -221,6 +221,92 @@ Failures met while drawing it:
    line. The imbalance fell to 2.5 fF over the whole core and the CMRR rose
    to 77.7 dB (``signoff sim signoff/afe.toml trim --corner ff_hot``).
 
+Whole macro
+-----------
+
+The bias block is 74.50 um x 158.20 um (11,788 um2) and the macro 386.28 um x
+178.40 um (68,912 um2), the LVS figures of ``signoff run
+signoff/afe_bias.toml`` and ``signoff run signoff/afe_channel.toml``. The bias
+block's extracted wiring is 831 fF (``afe_bias.wiring_fF``). The nets below
+carry the most, from ``signoff extract signoff/afe_bias.toml afe_bias``
+(capacitance only), beside the estimates that the schematic carried until the
+block was drawn.
+
+=========================================  ==========  ==========
+Net                                        Extracted   Estimate
+=========================================  ==========  ==========
+``idac`` (DAC input and its gate line)     216.6 fF    28.5 fF
+``n1`` (servo compensation node)           175.7 fF    10.5 fF
+``vcm``                                    116.1 fF    8.5 fF
+DAC segment gates ``g3`` to ``g0``         88 to 37 fF 6 to 2.5 fF
+``vr``                                     27.8 fF     6.5 fF
+``bias`` (servo tail, with its well)       27.6 fF     2 fF
+``pass_gate`` (mirror gate)                11.2 fF     14 fF
+=========================================  ==========  ==========
+
+Most of ``n1`` and ``vcm`` is the MIM units' plate edges, about 5% of their
+3.2 pF and 2 pF, and most of ``idac`` is the DAC array's full-length gate
+strips. The servo margin moved from 75.7 deg on the schematic to 74.5 deg on
+the extracted block, and the start-up from 24.1 us to 25.2 us (ss_cold, 1 us
+ramp). The trim DAC's settling after a code change grew from 2.07 us to
+2.20 us (ss_cold, code 8 to 15), inside the tester's 10 us wait.
+
+Failures met while drawing it:
+
+1. The first LVS of the bias block found every sub-block's pins open. The
+   script placed the sub-blocks before setting ``snap internal``, so Magic
+   read their offsets in its default units and put them elsewhere. The grid is
+   now set before the first placement.
+2. KLayout and Magic flagged the via stacks' pads of metal3 and metal4 under
+   the minimum area of 0.24 um2 (0.4 um squares). The pads above metal1 are
+   0.5 um squares.
+3. The macro's contacts on the pseudo-resistors' middle-node pins came 0.07 um
+   from the element's own metal2 (met2.2). The contacts now sit 0.75 um out
+   from each pin, on the side away from the element.
+4. The macro's gain row first failed as "met on the schematic", because the
+   configuration listed ``well_diodes``, which has no layout. The macro's
+   bench includes the well diodes itself, as the core's bench does, and the
+   configuration lists the macro alone.
+5. Runs to the macro's edge ended half their width outside it, so the LEF's
+   outline was 386.58 um x 178.90 um and four pins stopped short of it. Runs
+   to an edge now stop half their width short, and every pin ends on the
+   outline.
+6. The planted fault of the reversed trim bus no longer applied once the
+   channel's parent changed. The patch now reverses the bus at the bias
+   block's instance.
+
+Planted fault of the bias block
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A layout slip in the bias block that LVS passes and a row catches is not
+built yet, and ``signoff/pending`` lists it. Three attempts are recorded, each
+on a patched copy of the project on 2026-12-25.
+
+1. The resistor array drawn at l = 60 um instead of 100 um (its offsets follow
+   the length, so the wiring stays whole). The bias current then rises by
+   two thirds, which the trim cannot take back, and ``opamp_current`` would
+   miss. LVS refuses it: it merges each chain's series units and compares
+   their length ("Xcore/XR1 is res_high_po W=0.35 L=500 in the schematic and
+   W=0.35 L=300 in the layout", ``signoff run signoff/afe_bias.toml --only
+   lvs``). LVS does pass a resistor whose body terminal differs (tried with a
+   cm_bias unit's body on VDDB in the schematic), but the body reaches only
+   the resistor's parasitic capacitance in the model.
+2. A slip that adds capacitance inside the servo loop, for the
+   ``servo_phase_margin`` row. The servo bench with an added capacitor (schematic,
+   ff_hot, against 75.7 deg) gives 65.6 deg for 0.3 pF and 49.0 deg for 1 pF
+   on ``vr``, 51.7 deg for 1 pF on the pass devices' gate, 63.5 deg for 0.3 pF
+   on the servo mirror's ``n3``, and 68.3 deg for 50 fF from ``n1`` to
+   ``vr``. The largest capacitance that a slip LVS cannot see adds here is
+   about 0.2 pF (the resistor array's area in an n-well tied to ``vr``, at
+   0.12 fF/um2) or 0.11 pF (the servo mirror's two dummies with their gates on
+   ``n3``), which costs under 10 deg.
+3. A DC slip. Every DC path in the block runs through devices, and LVS
+   compares their kinds, sizes after merging, and all four terminals of each
+   MOS (tried with the servo pair's bulk on VDDB in the schematic: "port vdd lacks 2
+   pfet_01v8_lvt body"). Slips of placement, such as a unit of one mirror leg
+   swapped with one of another, leave the netlist unchanged, and the
+   simulation has no gradient to show them.
+
 Model
 -----
 

@@ -525,3 +525,114 @@ and ran no project bench, model or signoff.
      - Exists: the trim bench counts these dies as overkill (1462 at tt,
        all clamped).
 
+
+Review of the whole-macro and modes plan
+----------------------------------------
+
+The plan's sections on the whole macro and on the settle and power-down modes
+were reviewed before either was built. R9-1 concerns the macro and is
+repaired here. R9-2 to R9-5 concern the modes, which are not built yet, and
+stay open until they are.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R9-1
+     - Listing only the flat ``afe_channel`` in ``signoff/afe.toml`` joins
+       out to fb and the servo's break ports in metal, so the loop and servo
+       benches could not insert their probes, and the benches that build on
+       the bias blocks and on ``cells/afe_channel.sp`` would not run.
+     - blocks rows
+     - ``signoff/afe.toml`` lists ``afe_core`` and ``afe_bias`` as the drawn
+       leaves, each with its layout key, and ``well_diodes``.
+       ``cells/afe_channel.sp`` stays the schematic parent that every deck
+       includes. It joins out to fb and the servo's output to the pass
+       devices' gate, and ``afe_channel_open`` in the same file leaves both
+       apart with the same instance names. The loop bench opens out from fb
+       on ``afe_channel_open``, the servo bench opens the bias block between
+       its two break ports, and the trim and model benches include the parent
+       alone. The flat macro is judged only by the gain row of
+       ``signoff/afe_channel.toml``.
+     - Exists: every row of ``signoff run signoff/afe.toml`` at every corner
+       with both blocks extracted (16 of 16 items met, 2026-12-25), and the
+       gain row of ``signoff run signoff/afe_channel.toml`` (33.905 dB at
+       worst, ff_hot).
+   * - R9-2
+     - Power-down current is set by the start-up circuit's waiting state.
+     - product failure
+     - Open: EN is not built yet.
+     - Open until the modes are built (``power_down_current``,
+       ``wake_startup``).
+   * - R9-3
+     - The op-amp's loop with SETTLE high is a second feedback amplifier.
+     - blocks rows
+     - Open: SETTLE is not built yet.
+     - Open until the modes are built (``settle_loop``).
+   * - R9-4
+     - The off settle switch adds conductance across each element.
+     - risks a row
+     - Open: SETTLE is not built yet.
+     - Open until the modes are built (a conductance deck at ff and 70 C).
+   * - R9-5
+     - The release edge puts charge on the element's middle node.
+     - risks a row
+     - Open: SETTLE is not built yet.
+     - Open until the modes are built (``settle_recovery``).
+
+Repairs from the review of the second landing
+---------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R10-1
+     - The README said that the channel's run ends SIGNOFF OPEN, while it
+       ended SIGNOFF PASS.
+     - false result
+     - The README gives each configuration's verdict as its run prints it.
+     - Exists: the last line of each ``signoff run`` in the CI log, which
+       ``.ci/run`` prints.
+   * - R10-2
+     - ``benches/noise.sp``, ``benches/input_cap.sp`` and
+       ``benches/noise_post.py`` took Cin as 50 units, while
+       ``cells/gen_cap_array.py`` holds the counts.
+     - risks a row
+     - The generator also writes ``cells/cap_counts.sp``, which gives each
+       group's count as a control-section constant (``.csparam``). Both
+       decks include it, and the noise post script reads the counts from the
+       generator's placement map.
+     - Exists: ``tests/test_cap_array.py`` (the committed counts equal the
+       generator's, and the file names each group); the ``noise`` row.
+   * - R10-3
+     - The datasheet's "expect about 108 dB once mismatch is counted" for
+       the supply rejection of VDDB had no run behind it.
+     - false result
+     - The supply-rejection bench was run with 20 mismatch samples at every
+       corner on the extracted blocks, and the datasheet gives its worst
+       figures (105.6 dB at 1 kHz and 109.2 dB at 50 Hz, ss_cold).
+     - Run: ``signoff sim signoff/afe.toml psrr --samples 20`` at tt, and
+       with ``--corner ss_cold,ff_hot``, 2026-12-25. It is a datasheet
+       figure with no row, so CI does not run it.
+   * - R10-4
+     - With both blocks extracted and two more configurations, CI must still
+       finish within 15 minutes on 8 cores.
+     - risks CI
+     - ``make signoff`` runs the four configurations in turn, and
+       ``.ci/run`` prints its own time.
+     - Exists: the ``.ci/run`` log of this landing (CI_SECONDS s on 8 cores).
+
+The wire estimates of R5-1 were removed with ``cells/wire_loads.py`` and its
+test once the bias blocks were drawn, because every block's wiring is now
+extracted.

@@ -43,24 +43,29 @@ Segment sigma
 ~~~~~~~~~~~~~
 
 The sigma of each segment against the always-on units comes from
-``benches/dac_mismatch.sp``. The deck holds ``trim_dac`` alone, fed from VDD
-through 2.4 MOhm (0.489 uA, near the 0.5 uA of the bias leg), and sinks its
-output from a copy of the op-amp's bias diode. It prints each segment's
-current and its error against the unit current of the always-on units.
+``benches/dac_mismatch.sp``. The deck holds the bias block alone, so the DAC
+is fed by its own 0.5 uA leg of the bias mirror, and sinks its output from a
+copy of the op-amp's bias diode. It prints each segment's current and its
+error against the unit current of the always-on units. It was run twice, with
+the DAC as its schematic and as the drawn bias block's extracted netlist. The
+grid keeps the first run's sigmas. The second run exceeds them only for
+segment 0, by 7%, which lies inside the 13% that 30 samples allow.
 
-=======  =====  ==============  ========  =================
-Segment  Units  Mean error (%)  Sigma (%)  Used in grid (%)
-=======  =====  ==============  ========  =================
-0        1      -1.26           3.02      3.0
-1        2      -0.52           2.49      2.5
-2        4      -0.64           1.62      1.6
-3        8      -0.90           1.24      1.25
-=======  =====  ==============  ========  =================
+=======  =====  =====================  =====================  =================
+Segment  Units  Schematic DAC          Drawn DAC              Used in grid (%)
+                mean / sigma (%)       mean / sigma (%)
+=======  =====  =====================  =====================  =================
+0        1      -1.26 / 3.02           +0.17 / 3.21           3.0
+1        2      -0.52 / 2.49           -1.17 / 1.93           2.5
+2        4      -0.64 / 1.62           -0.45 / 1.31           1.6
+3        8      -0.90 / 1.24           -0.84 / 1.18           1.25
+=======  =====  =====================  =====================  =================
 
 The figures are from ``signoff sim signoff/afe.toml dac_mismatch --corner tt
---samples 30`` (seeds 1 to 30, schematic). The mean error is already in the
-model's measured tables, so only the sigma goes into the grid. With 30 samples
-a sigma is known to about 13%.
+--samples 30`` (seeds 1 to 30), first with the schematic DAC fed from VDD
+through 2.4 MOhm and then, on 2026-12-25, on the extracted bias block. The mean
+error is already in the model's measured tables, so only the sigma goes into
+the grid. With 30 samples a sigma is known to about 13%.
 
 Sweep and verdict
 ~~~~~~~~~~~~~~~~~

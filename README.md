@@ -20,40 +20,48 @@ In the passband OUT - VCM = 50 (IN_P - IN_N), and the channel does not invert.
 
 ## Results
 
-Every row below is the worst over the corners tt (27 C, 1.8 V), ss_cold (0 C, 1.62 V) and ff_hot (70 C, 1.98 V). Two runs of 2026-12-25 made them:
+Every row below is the worst over the corners tt (27 C, 1.8 V), ss_cold (0 C, 1.62 V) and ff_hot (70 C, 1.98 V). Three runs of 2026-12-25 made them:
 
-- **Schematic**: `signoff sim signoff/afe.toml ac noise loop servo channel trim startup model --schematic`, with every block as its hand-written netlist and estimated wire loads.
-- **Extracted**: `signoff run signoff/afe.toml` (the run that `make test` and CI make). Here the core (op-amp, capacitor array and both pseudo-resistors) is Magic's extracted netlist of the drawn layout, with its wiring capacitance. The bias generator, trim DAC, VCM network and the pseudo-resistor well diodes stay schematic, because they are not drawn. signoff's own table (`build/signoff/afe/spec/table.md`) calls these rows "met on the schematic", because the channel still holds schematic blocks; the simulated netlist holds the extracted core.
+- **Schematic**: `signoff sim signoff/afe.toml ac noise loop servo channel trim startup model --schematic`, with every block as its hand-written netlist.
+- **Extracted blocks**: `signoff run signoff/afe.toml` (the run that `make test` and CI make). The core (op-amp, capacitor array and both pseudo-resistors) and the bias block (bias generator, trim DAC and VCM network) are each Magic's extracted netlist of the drawn layout, with its wiring capacitance, joined by `cells/afe_channel.sp`. Only the pseudo-resistors' well diodes stay schematic, beside the macro, because Magic extracts no well junction. For that reason signoff's own table (`build/signoff/afe/spec/table.md`) calls these rows "met on the schematic".
+- **Flat macro**: `signoff run signoff/afe_channel.toml`, the whole macro extracted as one cell, where the loops are closed in metal. The specification's gain row is judged there too.
 
-| Row | Limit | Schematic | Extracted core | Status |
+| Row | Limit | Schematic | Extracted blocks | Status |
 |---|---|---|---|---|
-| Closed-loop gain at 100 Hz, mid code | 33 to 35 dB | 33.95 dB (ff_hot) | 33.90 dB (ff_hot) | met |
+| Closed-loop gain at 100 Hz, mid code | 33 to 35 dB | 33.95 dB (ff_hot) | 33.90 dB (ff_hot); flat macro 33.91 dB (ff_hot) | met |
 | Upper -3 dB corner | 1 kHz or more | 12.0 kHz (ss_cold) | 11.4 kHz (ss_cold) | met |
-| High-pass corner, at 0 C and 70 C | 1 Hz or less | 0.283 Hz (ff_hot, 70 C) | 0.275 Hz (ff_hot, 70 C) | met |
+| High-pass corner, at 0 C and 70 C | 1 Hz or less | 0.283 Hz (ff_hot, 70 C) | 0.276 Hz (ff_hot, 70 C) | met |
 | Input noise, 1 Hz to 1 kHz | 6 uVrms or less | 5.04 uVrms (ff_hot) | 5.04 uVrms (ff_hot) | met |
 | Input noise, stretch | 4 uVrms or less | 5.04 uVrms (ff_hot) | 5.04 uVrms (ff_hot) | missed (stretch, gates nothing) |
 | Loop phase margin in the feedback network | 55 deg or more | 89.1 deg (ff_hot) | 89.3 deg (ff_hot) | met |
-| Servo phase margin | 55 deg or more | 74.7 deg (ff_hot) | 74.7 deg (ff_hot) | met |
-| Bias start-up after a 1 us or 1 ms ramp | 100 us or less | 24.4 us (ss_cold, 1 us) | 24.4 us (ss_cold, 1 us) | met |
+| Servo phase margin | 55 deg or more | 75.7 deg (ff_hot) | 74.5 deg (tt) | met |
+| Bias start-up after a 1 us or 1 ms ramp | 100 us or less | 24.1 us (ss_cold, 1 us) | 25.2 us (ss_cold, 1 us) | met |
 | Op-amp current after trim | 9.2 to 10.8 uA | 9.66 uA (ff_hot) | 9.66 uA (ff_hot) | met |
-| Total supply current after trim | 25 uA or less (tt) | 12.37 uA (tt) | 12.37 uA (tt) | met |
-| CMRR at 50 Hz, worst of 20 mismatch samples | 60 dB or more | 75.6 dB (ff_hot) | 75.2 dB (tt) | met |
+| Total supply current after trim | 25 uA or less (tt) | 12.37 uA (tt) | 12.38 uA (tt) | met |
+| CMRR at 50 Hz, worst of 20 mismatch samples | 60 dB or more | 75.6 dB (ff_hot) | 74.7 dB (tt) | met |
 | Whole channel in transient, 100 Hz tone (typical) | 33 to 35 dB | 33.95 dB (tt) | 33.91 dB (tt) | met |
-| Whole channel in transient, 100 Hz tone | 33 to 35 dB | 33.95 dB (ff_hot) | 33.90 dB (ff_hot) | met |
+| Whole channel in transient, 100 Hz tone | 33 to 35 dB | 33.95 dB (ff_hot) | 33.89 dB (ff_hot) | met |
 | Model gain against the transistors | within 0.5 dB | +0.047 dB (ff_hot) | +0.069 dB (ff_hot) | met |
-| Model's trimmed current against the transistors' (project row) | within 1% | +0.026% (ss_cold) | +0.052% (ss_cold) | met |
-| Model's current between its table points (project row) | within 0.5% | 0.142% (tt) | 0.068% (ff_hot) | met |
+| Model's trimmed current against the transistors' (project row) | within 1% | +0.026% (ss_cold) | +0.081% (ss_cold) | met |
+| Model's current between its table points (project row) | within 0.5% | 0.142% (tt) | 0.069% (ss_cold) | met |
 | Model's own gain at 100 Hz (project row) | 33 to 35 dB | 33.996 dB (ss_cold) | 33.966 dB (ff_hot) | met |
 
-`doc/datasheet.md` is the user guide: pins, operating conditions, these rows, the curves, the input range and supply rejection, the trim procedure with its test time, the model's agreement, the limitations and the area.
+`doc/datasheet.md` is the user guide: pins, operating conditions, these rows, the curves, the input range and supply rejection, the trim procedure with its test time, the model's agreement, the limitations, the area and the macro's pins.
 
-The noise at tt is 4.11 uVrms on the schematic and 4.15 uVrms on the extracted core, so the stretch of 4 uVrms is missed at tt and ff_hot and met at ss_cold (3.93 and 3.98 uVrms). The verdict of the channel's run is SIGNOFF OPEN. What is not done yet is listed in `signoff/pending`, which CI prints.
+The noise at tt is 4.11 uVrms on the schematic and 4.15 uVrms on the extracted blocks, so the stretch of 4 uVrms is missed at tt and ff_hot and met at ss_cold (3.93 and 3.98 uVrms). What is not done yet is listed in `signoff/pending`, which CI prints.
 
-The drawn core has its own configuration, `signoff/afe_core.toml`, whose run of 2026-12-25 ends SIGNOFF PASS. It finds no error in the kit's KLayout rules or Magic's full rules, and LVS matches. Its one row, the loop phase margin of the extracted core alone with a 1 uA bias current from the bench, is 89.2 deg at worst (ff_hot). The core is 294.8 um x 165.4 um (48,757 um2, signoff's LVS figure).
+Four configurations sign off the project, and CI runs each. Each verdict below is the last line of its run in the CI log of this landing.
 
-![Drawn core](doc/afe_core_layout.png)
+| Configuration | Judges | Figures | Verdict |
+|---|---|---|---|
+| `signoff/afe_core.toml` | the drawn core: DRC (KLayout and Magic's full rules), LVS, extraction, and the loop phase margin of the extracted core alone with a 1 uA bias from the bench | 89.2 deg at worst (ff_hot); 294.78 um x 165.40 um | SIGNOFF PASS |
+| `signoff/afe_bias.toml` | the drawn bias block: DRC, LVS, extraction, and the start-up after a 1 us and a 1 ms VDDB ramp on the extracted block alone | 25.2 us at worst (ss_cold, 1 us); 74.50 um x 158.20 um | SIGNOFF PASS |
+| `signoff/afe_channel.toml` | the whole macro: DRC, LVS, the LEF, extraction, and the gain at 100 Hz of the flat macro | 33.91 dB at worst (ff_hot); 386.28 um x 178.40 um, 68,912 um2 | SIGNOFF PASS |
+| `signoff/afe.toml` | every row of the specification and the project's own, with both blocks extracted, and the planted faults | the table above | SIGNOFF PASS |
 
-The capacitor array is on the left. Cin_p and Cin_n units are interleaved about a common centroid, with both feedback units side by side in the middle row and a ring of dummies. The op-amp is on the right, with the input pair at the height of the array's pins, the load above it and the Miller capacitor below. The two pseudo-resistors sit in the gap between them. `doc/design_notes.rst` gives the extracted couplings onto the input nodes.
+![Whole macro](doc/afe_channel_layout.png)
+
+The capacitor array is on the west side. Cin_p and Cin_n units are interleaved about a common centroid, with both feedback units side by side in the middle row and a ring of dummies. The op-amp is in the middle, with the input pair at the height of the array's pins, the load above it and the Miller capacitor below, and the two pseudo-resistors sit in the gap between them. The bias block is on the east side, beside the op-amp and away from the array: the trim DAC along the bottom, the servo amplifier and bias mirror above it, the MIM block of the servo's compensation and the VCM bypass, and the resistor array at the east edge. A substrate ring on VSS runs around both blocks. `doc/design_notes.rst` gives the extracted couplings onto the input nodes and the bias block's wiring.
 
 ## Quick start
 
@@ -63,10 +71,10 @@ Two commands do all the set-up on a fresh machine (they install numpy, matplotli
 
 ```
 make channel     # the whole channel at the typical corner; prints gain_db
-make test        # gm/ID charts, pytest, the layout, then signoff on both configurations
+make test        # gm/ID charts, pytest, the layout, then signoff on every configuration
 ```
 
-`make sim BENCH=ac CORNER=ss_cold` runs any bench at one corner while you work, and `make sizing` prints the op-amp sizes from the gm/ID charts. `make layout` draws the core into `build/layout/afe_core.gds`, and `make layout_plot` redraws its picture in `doc/` with the klayout module of `$PYTHON_EXE`.
+`make sim BENCH=ac CORNER=ss_cold` runs any bench at one corner while you work, and `make sizing` prints the op-amp sizes from the gm/ID charts. `make layout` draws the core, the bias block and the macro into `build/layout/` (`afe_core.gds`, `afe_bias.gds`, `afe_channel.gds`) and writes the macro's LEF abstract, `afe_channel.lef`. `make layout_plot` redraws the pictures of the core and the macro in `doc/` with the klayout module of `$PYTHON_EXE`.
 
 ## Ports
 
@@ -80,6 +88,7 @@ make test        # gm/ID charts, pytest, the layout, then signoff on both config
 | OUT | output | VCM + 50 (IN_P - IN_N), for a 2 pF sampling load |
 | VCM | output | 0.35 V common-mode level, 0.7 x VREF |
 | TRIM0 to TRIM3 | input | Bias trim code, TRIM3 the most significant bit, static CMOS levels from VDDB |
+| MID_P, MID_N | none | The pseudo-resistors' middle nodes, for the simulation's well diodes only. Leave them open |
 
 ## Trim
 
@@ -87,21 +96,21 @@ The tester measures I(VDDA) at mid code 8 at 27 C and 1.8 V, computes code = cla
 
 ## Model
 
-`model/afe_channel.sv` is a real-number SystemVerilog model of the channel with the macro's pins. Its parameters are a package that the `model` bench writes at each corner from block runs on the simulated netlist, so on the extracted core. The same bench simulates the transistor channel's gain at 100 Hz, runs the model in Icarus and prints `gain_error_db`, the model's own gain, corners and noise, and the trim bench's counts. `doc/datasheet.md` compares the model with the transistors at each corner.
+`model/afe_channel.sv` is a real-number SystemVerilog model of the channel with the macro's pins. Its parameters are a package that the `model` bench writes at each corner from block runs on the simulated netlist, so on the extracted blocks. The same bench simulates the transistor channel's gain at 100 Hz, runs the model in Icarus and prints `gain_error_db`, the model's own gain, corners and noise, and the trim bench's counts. `doc/datasheet.md` compares the model with the transistors at each corner.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `cells/` | One hand-written SPICE subcircuit a block. `cap_array.sp` is typed out by `gen_cap_array.py` from its placement map, and the wire-estimate sections of the schematic-only blocks by `wire_loads.py` |
-| `layout/` | The core's Magic Tcl script (`afe_core.tcl`), one file a drawn block, and the picture script |
+| `cells/` | One hand-written SPICE subcircuit a block. `cap_array.sp` and `cap_counts.sp` are typed out by `gen_cap_array.py` from its placement map. `afe_channel.sp` joins the two drawn blocks, `afe_core` and `afe_bias` |
+| `layout/` | The Magic Tcl scripts of the core (`afe_core.tcl`), the bias block (`afe_bias.tcl`) and the macro (`afe_channel.tcl`), one file a sub-block, the macro's LEF script and the picture script |
 | `benches/` | ngspice decks, the trim command bench and their post scripts |
 | `sizing/` | gm/ID sweeps (`charts.py`), chart pictures, and the op-amp sizing script |
 | `model/` | The real-number channel model, the trim constants and equations, the tester's procedure, and the model's and trim benches in SystemVerilog |
-| `signoff/` | The locked limits, the channel's and the drawn core's configurations, and the pending list |
+| `signoff/` | The locked limits, the four configurations, and the pending list |
 | `tests/` | pytest tests, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `doc/` | The datasheet, design review, design notes, plan changes, the trim screen, and the pictures |
 
-The chart pictures in `doc/` are generated by `sizing/plot_charts.py` (`make plots`), `doc/afe_core_layout.png` by `layout/plot_layout.py` (`make layout_plot`), and the datasheet's curves by `doc/plot_datasheet.py` (`make datasheet_plots`). `make datasheet_benches` runs the datasheet's benches that have no row (input range, supply rejection, trim settling and the DAC's mismatch), which CI does not run.
+The chart pictures in `doc/` are generated by `sizing/plot_charts.py` (`make plots`), `doc/afe_core_layout.png` and `doc/afe_channel_layout.png` by `layout/plot_layout.py` (`make layout_plot`), and the datasheet's curves by `doc/plot_datasheet.py` (`make datasheet_plots`). `make datasheet_benches` runs the datasheet's benches that have no row (input range, supply rejection, trim settling and the DAC's mismatch), which CI does not run.
 
 The macro has no on-chip logic, so there is no digital flow, no OpenROAD script and no timing view. The trim code is a static input.

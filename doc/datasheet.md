@@ -24,6 +24,8 @@ In the passband OUT - VCM = 50 (IN_P - IN_N). The channel does not invert.
 
 ## Pins
 
+The edge and metal of each pin are in "Area and layout" below.
+
 | Pin | Direction | Description |
 |---|---|---|
 | VDDA | supply | Op-amp core only, 1.62 V to 1.98 V. It must reach its own pad, because the tester trims on I(VDDA) alone |
@@ -34,6 +36,7 @@ In the passband OUT - VCM = 50 (IN_P - IN_N). The channel does not invert.
 | OUT | output | VCM + 50 (IN_P - IN_N), for a 2 pF sampling capacitor |
 | VCM | output | 0.35 V, 0.7 x VREF. Leave it unloaded, or load it only with high-impedance inputs |
 | TRIM0 to TRIM3 | input | Bias trim code, TRIM3 the most significant bit, static CMOS levels referred to VDDB |
+| MID_P, MID_N | none | The pseudo-resistors' middle nodes, for simulation only. Leave them open |
 
 ## Operating conditions
 
@@ -50,32 +53,33 @@ In the passband OUT - VCM = 50 (IN_P - IN_N). The channel does not invert.
 
 Every row holds at the corners tt (27 C, 1.8 V), ss_cold (ss process, 0 C, 1.62 V) and ff_hot (ff process, 70 C, 1.98 V), and each figure is the worst of the three. The rows that the specification judges untrimmed are taken at mid code 8. The others are taken after the trim procedure below, with the code found at 27 C and 1.8 V for the corner's process and then held.
 
-Two runs of 2026-12-25 made the figures:
+Three runs of 2026-12-25 made the figures:
 
-- **Extracted**: `signoff run signoff/afe.toml`. The core (op-amp, capacitor array and both pseudo-resistors) is Magic's extracted netlist of the drawn layout, with its wiring capacitance. The bias generator, trim DAC, VCM network and the pseudo-resistors' well diodes stay schematic, because they are not drawn.
-- **Schematic**: `signoff sim signoff/afe.toml ac noise loop servo channel trim startup model --schematic`, with every block as its hand-written netlist and estimated wire loads.
+- **Extracted blocks**: `signoff run signoff/afe.toml`. The core (op-amp, capacitor array and both pseudo-resistors) and the bias block (bias generator, trim DAC and VCM network) are each Magic's extracted netlist of the drawn layout, with its wiring capacitance. The pseudo-resistors' well diodes stay schematic beside them, because Magic extracts no well junction.
+- **Flat macro**: `signoff run signoff/afe_channel.toml`, the whole macro extracted as one cell, for the gain at 100 Hz.
+- **Schematic**: `signoff sim signoff/afe.toml ac noise loop servo channel trim startup model --schematic`, with every block as its hand-written netlist.
 
-| Parameter | Limit | Schematic | Extracted core |
+| Parameter | Limit | Schematic | Extracted blocks |
 |---|---|---|---|
-| Gain at 100 Hz, mid code | 33 dB to 35 dB | 33.95 dB (ff_hot) | 33.90 dB (ff_hot) |
+| Gain at 100 Hz, mid code | 33 dB to 35 dB | 33.95 dB (ff_hot) | 33.90 dB (ff_hot); flat macro 33.91 dB (ff_hot) |
 | Upper -3 dB corner | 1 kHz or more | 12.0 kHz (ss_cold) | 11.4 kHz (ss_cold) |
-| High-pass corner, at 0 C and 70 C | 1 Hz or less | 0.283 Hz (ff_hot, 70 C) | 0.275 Hz (ff_hot, 70 C) |
+| High-pass corner, at 0 C and 70 C | 1 Hz or less | 0.283 Hz (ff_hot, 70 C) | 0.276 Hz (ff_hot, 70 C) |
 | Input noise, 1 Hz to 1 kHz | 6 uVrms or less | 5.04 uVrms (ff_hot) | 5.04 uVrms (ff_hot) |
 | Input noise, stretch goal | 4 uVrms or less | missed, 5.04 uVrms (ff_hot) | missed, 5.04 uVrms (ff_hot) |
 | Loop phase margin | 55 deg or more | 89.1 deg (ff_hot) | 89.3 deg (ff_hot) |
-| Bias servo phase margin | 55 deg or more | 74.7 deg (ff_hot) | 74.7 deg (ff_hot) |
-| Bias start-up after a 1 us or 1 ms supply ramp | 100 us or less | 24.4 us (ss_cold, 1 us) | 24.4 us (ss_cold, 1 us) |
+| Bias servo phase margin | 55 deg or more | 75.7 deg (ff_hot) | 74.5 deg (tt) |
+| Bias start-up after a 1 us or 1 ms supply ramp | 100 us or less | 24.1 us (ss_cold, 1 us) | 25.2 us (ss_cold, 1 us) |
 | Op-amp current I(VDDA) after trim | 9.2 uA to 10.8 uA | 9.66 uA (ff_hot) | 9.66 uA (ff_hot) |
-| Total supply current after trim | 25 uA or less (tt) | 12.37 uA (tt) | 12.37 uA (tt) |
-| CMRR at 50 Hz, matched electrodes, worst of 20 mismatch samples | 60 dB or more | 75.6 dB (ff_hot) | 75.2 dB (tt) |
-| Gain of a 100 Hz tone in transient | 33 dB to 35 dB | 33.95 dB (ff_hot) | 33.90 dB (ff_hot) |
+| Total supply current after trim | 25 uA or less (tt) | 12.37 uA (tt) | 12.38 uA (tt) |
+| CMRR at 50 Hz, matched electrodes, worst of 20 mismatch samples | 60 dB or more | 75.6 dB (ff_hot) | 74.7 dB (tt) |
+| Gain of a 100 Hz tone in transient | 33 dB to 35 dB | 33.95 dB (ff_hot) | 33.89 dB (ff_hot) |
 | Model gain less transistor gain at 100 Hz | within 0.5 dB | +0.047 dB (ff_hot) | +0.069 dB (ff_hot) |
 
-The noise row is an estimate from `.noise` with noiseless electrodes. The pseudo-resistors' own noise, which BSIM4 does not show, is added from their measured conductance (0.19 uVrms at tt, 1.93 uVrms at ff_hot). At tt the noise is 4.11 uVrms on the schematic and 4.15 uVrms on the extracted core, so the 4 uVrms stretch goal is met only at ss_cold.
+The noise row is an estimate from `.noise` with noiseless electrodes. The pseudo-resistors' own noise, which BSIM4 does not show, is added from their measured conductance (0.19 uVrms at tt, 1.93 uVrms at ff_hot). At tt the noise is 4.11 uVrms on the schematic and 4.15 uVrms on the extracted blocks, so the 4 uVrms stretch goal is met only at ss_cold.
 
 ## Typical performance curves
 
-The curves are drawn by `doc/plot_datasheet.py` (`make datasheet_plots`) from its own `signoff sim` runs on the extracted core. Each title names its bench.
+The curves are drawn by `doc/plot_datasheet.py` (`make datasheet_plots`) from its own `signoff sim` runs on the extracted blocks. Each title names its bench.
 
 ![Gain against frequency](gain_vs_frequency.png)
 
@@ -99,14 +103,17 @@ The output rests at VCM = 0.35 V, so its swing towards ground sets the input ran
 
 | Figure | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|
-| Input for 1% THD at 100 Hz, differential peak | 5.66 mV | 5.91 mV | 5.52 mV | `thd` |
-| THD at 1 mV peak | 0.011% | 0.008% | 0.022% | `thd` |
+| Input for 1% THD at 100 Hz, differential peak | 5.72 mV | 5.58 mV | 5.51 mV | `thd` |
+| THD at 1 mV peak | 0.010% | 0.010% | 0.029% | `thd` |
 | PSRR of VDDA at 50 Hz | 86.9 dB | 84.5 dB | 86.6 dB | `psrr` |
 | PSRR of VDDA at 1 kHz | 86.9 dB | 84.3 dB | 86.6 dB | `psrr` |
-| PSRR of VDDB at 50 Hz | 116.4 dB | 111.2 dB | 135.9 dB | `psrr` |
-| PSRR of VDDB at 1 kHz | 110.2 dB | 107.1 dB | 113.3 dB | `psrr` |
+| PSRR of VDDB at 50 Hz | 115.7 dB | 110.8 dB | 137.9 dB | `psrr` |
+| PSRR of VDDB at 1 kHz | 109.2 dB | 106.3 dB | 112.1 dB | `psrr` |
+| PSRR of VDDA at 50 Hz, worst of 20 mismatch samples | 86.4 dB | 83.2 dB | 86.3 dB | `psrr` |
+| PSRR of VDDB at 50 Hz, worst of 20 mismatch samples | 113.9 dB | 109.2 dB | 126.3 dB | `psrr` |
+| PSRR of VDDB at 1 kHz, worst of 20 mismatch samples | 108.6 dB | 105.6 dB | 111.7 dB | `psrr` |
 
-PSRR is the differential gain over the gain from the supply to OUT, with the inputs at rest. VDDB reaches OUT through VCM, whose sensitivity to VDDB changes sign between the corners, so the 135.9 dB at ff_hot sits on a null. Expect about 108 dB once mismatch is counted. These figures come from `make datasheet_benches` (`signoff sim signoff/afe.toml thd psrr trim_settle`, every corner) on 2026-12-25, on the extracted core, and have no row of the specification.
+PSRR is the differential gain over the gain from the supply to OUT, with the inputs at rest. VDDB reaches OUT through VCM, whose sensitivity to VDDB changes sign between the corners, so the 137.9 dB at ff_hot sits on a null, and mismatch lowers it to 126.3 dB. The worst figure for VDDB with mismatch is 105.6 dB at 1 kHz (ss_cold). These figures come from `make datasheet_benches` (`signoff sim signoff/afe.toml thd psrr trim_settle`, every corner) and from `signoff sim signoff/afe.toml psrr --samples 20` at every corner, both on 2026-12-25 on the extracted blocks, and have no row of the specification.
 
 ## Trim procedure
 
@@ -125,14 +132,14 @@ VDDA must have its own pad. If VDDA and VDDB share a pad, the tester reads about
 
 | Step | Time |
 |---|---|
-| Bias start-up after a supply ramp, slowest corner (ss_cold) | 24.4 us |
+| Bias start-up after a supply ramp, slowest corner (ss_cold) | 25.2 us |
 | Wait after power-up (`TRIM_POWER_UP_US`) | 200 us |
-| Settling of I(VDDA) to 0.1% after a code change, slowest corner (ss_cold, code 8 to 15) | 2.07 us |
+| Settling of I(VDDA) to 0.1% after a code change, slowest corner (ss_cold, code 8 to 15) | 2.20 us |
 | Wait before each reading (`TRIM_SETTLE_US`) | 10 us |
 | Measuring time of each reading (`TRIM_MEASURE_US`, the tester's) | 1 ms |
 | Test time: one power-up wait and two readings | 2.22 ms |
 
-The start-up time is the `startup` row of the extracted run above. The settling time comes from `make datasheet_benches` (`signoff sim signoff/afe.toml trim_settle` at each corner, 2026-12-25, extracted core), a transient of I(VDDA) after the trim pins switch through 1 kOhm with 10 ns edges. The step from code 8 to code 0 settles in 0.72 us. The measuring time is set by the tester's current meter, not by the macro, so substitute your own.
+The start-up time is the `startup` row of the extracted run above. The settling time comes from `make datasheet_benches` (`signoff sim signoff/afe.toml trim_settle` at each corner, 2026-12-25, extracted blocks), a transient of I(VDDA) after the trim pins switch through 1 kOhm with 10 ns edges. The step from code 8 to code 0 settles in 1.50 us at ss_cold. The measuring time is set by the tester's current meter, not by the macro, so substitute your own.
 
 ### Trim across the process spread
 
@@ -168,7 +175,7 @@ A leak through a junction is worse. One that grows as an n-well diode does reach
 
 `model/afe_channel.sv` is a real-number SystemVerilog model of the channel with the macro's pins (VDDA, VDDB, VSS, VREF, IN_P, IN_N, OUT and VCM as `real`, TRIM0 to TRIM3 as `logic`). It computes the closed-loop response from the node equations of the two input nodes and the op-amp's open loop, then runs the differential input through one high-pass and one low-pass pole at the corners it finds, and clips OUT to the output swing. It adds input-referred noise from a seeded generator (a white floor, flicker from thirteen one-pole sections, and the pseudo-resistors' 1/f^2 term), and it gives I(VDDA) and I(VDDB) for the trim code, temperature and supply.
 
-Its parameters are the package `afe_corner_pkg`, which `benches/model.py` writes for each corner from block runs on the same netlist: the capacitor counts and parasitics read from the netlist with one simulated unit, the op-amp's open loop, the pair's capacitance and the pseudo-resistors' conductance in place, the op-amp's input noise, and the supply currents at codes 0, 1, 2, 4 and 8 at 0, 27 and 70 C and 1.62, 1.8 and 1.98 V. `tests/cases/afe_corner_pkg_tt.sv` is the tt package of the extracted core. A testbench sets the die's temperature with `dut.temperature_c`, and may set `process_scale`, `segment_error[0:3]` and `vdda_leak_a` for trim studies.
+Its parameters are the package `afe_corner_pkg`, which `benches/model.py` writes for each corner from block runs on the same netlist: the capacitor counts and parasitics read from the netlist with one simulated unit, the op-amp's open loop, the pair's capacitance and the pseudo-resistors' conductance in place, the op-amp's input noise, and the supply currents at codes 0, 1, 2, 4 and 8 at 0, 27 and 70 C and 1.62, 1.8 and 1.98 V. `tests/cases/afe_corner_pkg_tt.sv` is a tt package that the bench wrote on the extracted core before the bias block was drawn, kept as a test input. A testbench sets the die's temperature with `dut.temperature_c`, and may set `process_scale`, `segment_error[0:3]` and `vdda_leak_a` for trim studies.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -193,12 +200,35 @@ The model's gain comes from a 100 Hz tone through the model in Icarus, and the t
 
 ## Area and layout
 
-The core (capacitor array, op-amp and both pseudo-resistors) is 294.8 um x 165.4 um, 48,757 um2, as drawn and checked by `signoff run signoff/afe_core.toml` (no DRC error in the PDK's KLayout rules or Magic's full rules, LVS match). The bias generator, trim DAC and VCM network are not drawn yet.
+The macro is one cell, `afe_channel`, of 386.28 um x 178.40 um (68,912 um2, signoff's LVS figure), drawn by `layout/afe_channel.tcl` and checked by `signoff run signoff/afe_channel.toml`: no error in the PDK's KLayout rules or Magic's full rules, LVS match on the whole macro, and the LEF check. `make layout` writes the GDS and its LEF abstract, `build/layout/afe_channel.lef` (CLASS BLOCK, every pin on its own metal and the rest of the metal as obstruction).
 
-![Drawn core](afe_core_layout.png)
+![Whole macro](afe_channel_layout.png)
 
-The capacitor array is on the left, with the input units interleaved about a common centroid, both feedback units side by side in the middle row and a ring of dummies. The op-amp is on the right, with its input pair at the height of the array's pins. The two pseudo-resistors sit in the gap between them.
+The capacitor array is on the west side, with the input units interleaved about a common centroid, both feedback units side by side in the middle row and a ring of dummies. The op-amp is in the middle, with its input pair at the height of the array's pins, and the two pseudo-resistors sit in the gap between them. The bias block is on the east side, beside the op-amp and away from the array, so no bias line runs over an input top plate: the trim DAC along the bottom, the servo amplifier and bias mirror above it, then the MIM block of the servo's compensation and the VCM bypass, and the resistor array of the bias and VCM resistors at the east edge. VDDA, the bias current and VREF run up the 6 um gap between the two blocks. A substrate ring on VSS runs around the macro and down the gap.
 
-The drawn core has two pins beyond those of the channel, `mid_p` and `mid_n`. They carry the pseudo-resistors' middle nodes to the simulation's well diodes. Leave them open.
+| Pin | Edge | Layer | Position (um from the lower-left corner) |
+|---|---|---|---|
+| VDDA | north | met4 | x 301.5 to 302.5 |
+| VREF | north | met3 | x 304.55 to 304.95 |
+| MID_P | north | met4 | x 184.3 to 184.7 |
+| MID_N | north | met4 | x 186.3 to 186.7 |
+| IN_P | west | met3 | y 8.0 to 9.0 |
+| IN_N | west | met3 | y 5.0 to 6.0 |
+| OUT | east | met3 | y 5.2 to 5.8 |
+| VCM | east | met4 | y 3.25 to 3.75 |
+| VDDB | east | met3 | y 8.0 to 8.8 |
+| TRIM0 | south | met2 | x 310.08 to 310.48 |
+| TRIM1 | south | met2 | x 319.74 to 320.14 |
+| TRIM2 | south | met2 | x 329.40 to 329.80 |
+| TRIM3 | south | met2 | x 339.06 to 339.46 |
+| VSS | south | met2 | x 14.5 to 15.5 |
+
+MID_P and MID_N carry the pseudo-resistors' middle nodes to the well diodes that every simulation puts beside the macro, because Magic extracts no well junction. Leave them open. Keep signal and supply routing off the macro, which uses metal1 to metal4: the MIM capacitors use metal3 and metal4 over most of the array and the bias block.
+
+| Block | Size | Configuration |
+|---|---|---|
+| Core (`afe_core`: capacitor array, op-amp, pseudo-resistors) | 294.78 um x 165.40 um | `signoff/afe_core.toml` |
+| Bias block (`afe_bias`: bias generator, trim DAC, VCM network) | 74.50 um x 158.20 um | `signoff/afe_bias.toml` |
+| Macro (`afe_channel`) | 386.28 um x 178.40 um | `signoff/afe_channel.toml` |
 
 The macro has no on-chip logic, so it has no digital flow, no OpenROAD run and no timing views. The trim code is a static input.
