@@ -20,7 +20,7 @@ RUN_ROOT = Path("build") / "datasheet"
 DOC_DIR = ROOT / "doc"
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
-EXTRACTED_MARK = "* afe_core, extracted by Magic"
+EXTRACTED_MARKS = {"core": "* afe_core, extracted by Magic", "bias block": "* afe_bias, extracted by Magic"}
 FIGURE_SIZE = (6.4, 4.0)
 DPI = 100
 MAX_BYTES = 80_000
@@ -79,12 +79,18 @@ def read_columns(path, names):
 
 
 def netlist_kind(folder):
-    """Name the core that a run simulated, from the cells it was given."""
+    """Name the views of the core and the bias block that a run simulated, from its cells."""
     path = folder / "cells.spice"
     if not path.is_file():
         raise DatasheetError(f"{path}: missing, so the run's netlist is unknown")
     lines = path.read_text(errors="replace").splitlines()
-    return "extracted core" if EXTRACTED_MARK in lines else "schematic core"
+    extracted = [block for block, mark in EXTRACTED_MARKS.items() if mark in lines]
+    if len(extracted) == len(EXTRACTED_MARKS):
+        return "extracted core and bias block"
+    if not extracted:
+        return "schematic core and bias block"
+    schematic = [block for block in EXTRACTED_MARKS if block not in extracted]
+    return f"extracted {extracted[0]}, schematic {schematic[0]}"
 
 
 def run_bench(bench):
@@ -116,7 +122,7 @@ def read_bench(bench):
 
 
 def source_line(kind, bench):
-    return f"{kind}, schematic bias blocks, bench {bench}"
+    return f"{kind}, bench {bench}"
 
 
 def save(figure, name):

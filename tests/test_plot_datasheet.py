@@ -73,12 +73,16 @@ def test_empty_file_raises(tmp_path):
 
 
 def test_netlist_kind(tmp_path):
-    print("telling the extracted core from the schematic one")
+    print("telling the extracted blocks from the schematic ones")
     (tmp_path / "cells.spice").write_text(
-        "* The cells of bench ac\n* afe_core, extracted by Magic\n.subckt afe_core a b\n.ends\n")
-    assert plot_datasheet.netlist_kind(tmp_path) == "extracted core"
-    (tmp_path / "cells.spice").write_text("* The cells of bench ac\n* trim_dac\n")
-    assert plot_datasheet.netlist_kind(tmp_path) == "schematic core"
+        "* The cells of bench ac\n* afe_core, extracted by Magic\n.subckt afe_core a b\n.ends\n"
+        "* afe_bias, extracted by Magic\n.subckt afe_bias a b\n.ends\n")
+    assert plot_datasheet.netlist_kind(tmp_path) == "extracted core and bias block"
+    (tmp_path / "cells.spice").write_text(
+        "* The cells of bench ac\n* afe_core, extracted by Magic\n.subckt afe_core a b\n.ends\n* afe_bias\n")
+    assert plot_datasheet.netlist_kind(tmp_path) == "extracted core, schematic bias block"
+    (tmp_path / "cells.spice").write_text("* The cells of bench ac\n* afe_bias\n")
+    assert plot_datasheet.netlist_kind(tmp_path) == "schematic core and bias block"
     (tmp_path / "cells.spice").unlink()
     with pytest.raises(plot_datasheet.DatasheetError, match="missing"):
         plot_datasheet.netlist_kind(tmp_path)
