@@ -9,14 +9,16 @@ CORNER ?= tt
 PYTHON_EXE ?= /opt/eda/bin/python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+# pytest workers; the Icarus trim benches are the long tests and run side by side
+TEST_WORKERS ?= 4
 
-.PHONY: all deps charts sizing plots cap_array layout layout_plot datasheet_plots datasheet_benches channel sim noise_schematic test pytest signoff signoff_core signoff_bias signoff_macro clean
+.PHONY: all deps charts sizing plots cap_array layout layout_plot datasheet_plots datasheet_benches channel sim noise_schematic test pytest signoff signoff_core signoff_bias signoff_macro signoff_channel clean
 
 all: charts sizing layout
 
 # Install the Python packages the scripts import
 deps:
-	$(PYTHON) -c "import numpy, matplotlib, pytest" 2>/dev/null || \
+	$(PYTHON) -c "import numpy, matplotlib, pytest, xdist" 2>/dev/null || \
 	    $(PYTHON) -m pip install -q -r requirements.txt
 
 # Sweep the kit devices for the gm/ID charts
@@ -84,11 +86,13 @@ datasheet_plots: deps layout
 	$(PYTHON) doc/plot_datasheet.py
 
 pytest: charts
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -n $(TEST_WORKERS) tests
 
-# The three drawn cells are judged side by side, each log kept whole, then the channel
+# The three drawn cells and the channel are judged side by side, each log kept whole
 signoff: layout
-	$(MAKE) -j3 --output-sync=target signoff_core signoff_bias signoff_macro
+	$(MAKE) -j4 --output-sync=target signoff_core signoff_bias signoff_macro signoff_channel
+
+signoff_channel:
 	signoff run $(CONFIG)
 
 signoff_core:

@@ -14,6 +14,7 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -54,6 +55,10 @@ UNIT_COUNT_TOLERANCE = 0.01
 # Points between the table's, where the model interpolates, and their codes
 CHECK_POINTS = ((13.5, 1.71), (48.5, 1.89), (13.5, 1.89), (48.5, 1.71))
 CHECK_CODES = (7, 15)
+
+# ngspice runs at once within one corner's bench, each run on one thread. The
+# transistor runs below do not depend on one another, so they share this pool.
+MODEL_WORKERS = 4
 
 # Frequencies of the block runs
 CM_FREQUENCY_HZ = 100.0
@@ -615,6 +620,18 @@ def package_text(corner, parameters, tables):
 
 # Icarus
 
+def gather(pool, jobs):
+    """Each job's result by name; the first failure cancels the runs not yet started."""
+    results = {}
+    try:
+        for name, job in jobs.items():
+            results[name] = job.result()
+    except BaseException:
+        pool.shutdown(wait=True, cancel_futures=True)
+        raise
+    return results
+
+
 def run_icarus(directory, sources, top, plusargs, name):
     binary = directory / f"{name}.vvp"
     command = ["iverilog", "-g2012", "-s", top, "-o", str(binary),
@@ -655,8 +672,31 @@ def main():
     progress("units: " + ", ".join(f"{a}-{b} {n}" for (a, b), n in sorted(counts.items())
                                     if "inp" in (a, b) or "inn" in (a, b)))
 
-    # Run the op-amp open loop, its noise, and the input nodes in place
-    log = run_deck(directory, "open_loop", open_loop_deck(header, netlist))
+    # Start every transistor run that needs no other run's result: the op-amp open
+    # loop with its noise and the input nodes in place, the gate pair, the current
+    # path over codes, temperatures and supplies, the channel at 100 Hz, and the
+    # points between the table's where the model interpolates
+    header_text = header.read_text()
+    with ThreadPoolExecutor(max_workers=MODEL_WORKERS) as pool:
+        jobs = {"open_loop": pool.submit(run_deck, directory, "open_loop",
+                                         open_loop_deck(header, netlist)),
+                "input_pair": pool.submit(run_deck, directory, "input_pair",
+                                          pair_deck(header, netlist))}
+        for ti, temp_c in enumerate(TABLE_TEMPS_C):
+            for vi, supply in enumerate(TABLE_SUPPLIES_V):
+                label = f"t{ti}_v{vi}"
+                jobs[label] = pool.submit(run_currents, directory, header_text, netlist, label,
+                                          temp_c, supply, TABLE_CODES, (ti, vi) == (1, 1))
+        jobs["channel_gain"] = pool.submit(run_deck, directory, "channel_gain",
+                                           channel_gain_deck(header, netlist))
+        for point, (temp_c, supply) in enumerate(CHECK_POINTS):
+            label = f"check{point}"
+            jobs[label] = pool.submit(run_currents, directory, header_text, netlist, label,
+                                      temp_c, supply, CHECK_CODES)
+        results = gather(pool, jobs)
+
+    # Read the op-amp open loop, its noise, and the input nodes in place
+    log = results["open_loop"]
     names = ["ibias_a", "vcm_v", "vref_v", "out_dc_v", "c_unit_f"]
     names += [f"{tag}_{net}_{part}" for tag in ("cm", "gp", "gn")
               for net in PROBED_NETS for part in ("re", "im")]
@@ -674,7 +714,7 @@ def main():
                       CONDUCTANCE_FREQUENCY_HZ)
     g_n = conductance(table["inn"], "inn", "fb", voltages(figures, "gn"), rest_n,
                       CONDUCTANCE_FREQUENCY_HZ)
-    log = run_deck(directory, "input_pair", pair_deck(header, netlist))
+    log = results["input_pair"]
     pair_figures = parse_figures(log, [f"pair_{net}_{part}" for net in PROBED_NETS
                                        for part in ("re", "im")])
     pair_volts = voltages(pair_figures, "pair")
@@ -700,14 +740,12 @@ def main():
         if not 0.0 < value < 1e-9:
             raise BenchError(f"{label} is {value:g} S, outside 0 to 1 nS")
 
-    # Run the current path over codes, temperatures and supplies
+    # Read the current path over codes, temperatures and supplies
     current_figures = {}
-    header_text = header.read_text()
     for ti, temp_c in enumerate(TABLE_TEMPS_C):
         for vi, supply in enumerate(TABLE_SUPPLIES_V):
             label = f"t{ti}_v{vi}"
-            figures_here = run_currents(directory, header_text, netlist, label, temp_c, supply,
-                                        TABLE_CODES, confirm=(ti, vi) == (1, 1))
+            figures_here = results[label]
             check_unit_counts(figures_here, label)
             current_figures.update(figures_here)
     tables = current_tables(current_figures)
@@ -717,8 +755,8 @@ def main():
         raise BenchError(f"mid-code operating point {op_mid:.4f} uA and transient "
                          f"{tran_mid:.4f} uA disagree")
 
-    # Run the transistor channel at 100 Hz
-    log = run_deck(directory, "channel_gain", channel_gain_deck(header, netlist))
+    # Read the transistor channel at 100 Hz
+    log = results["channel_gain"]
     transistor_gain_db = parse_figures(log, ["channel_gain_db"])["channel_gain_db"]
 
     # Write the corner's parameter package
@@ -754,12 +792,11 @@ def main():
                                       "model_noise_uv", "model_code", "model_opamp_current_ua",
                                       "model_total_current_ua"] + check_names)
 
-    # Run the transistors where the model interpolates
+    # Compare with the transistors where the model interpolates
     interpolation_error_pct = 0.0
     for point, (temp_c, supply) in enumerate(CHECK_POINTS):
         label = f"check{point}"
-        figures_here = run_currents(directory, header_text, netlist, label, temp_c, supply,
-                                    CHECK_CODES)
+        figures_here = results[label]
         for index, code in enumerate(CHECK_CODES):
             transistor_ua = figures_here[f"ia_c{code}_{label}"] * 1e6
             model_ua = model.pop(f"model_check_{point}_{index}_ua")
@@ -768,15 +805,17 @@ def main():
                      f"transistors {transistor_ua:.4f} uA")
             interpolation_error_pct = max(interpolation_error_pct, abs(error_pct))
 
-    # Run the tester's procedure over the process spread
-    trim_log = run_icarus(directory, TRIM_BENCH_SOURCES, "trim_tb",
-                          [f"+misses={MODEL / 'trim_misses.txt'}"], "trim_bench")
-    trim_counts = parse_figures(trim_log, TRIM_BENCH_FIGURES)
-
-    # Run the transistors at the model's code, held at the corner
+    # Run the tester's procedure over the process spread in Icarus, and beside it the
+    # transistors at the model's code, held at the corner
     code = int(model["model_code"])
-    log = run_deck(directory, "trimmed_current", channel_deck(header, netlist, code, "current"))
-    transistor_current, _ = operating_current(log)
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        results = gather(pool, {
+            "trim_bench": pool.submit(run_icarus, directory, TRIM_BENCH_SOURCES, "trim_tb",
+                                      [f"+misses={MODEL / 'trim_misses.txt'}"], "trim_bench"),
+            "trimmed_current": pool.submit(run_deck, directory, "trimmed_current",
+                                           channel_deck(header, netlist, code, "current"))})
+    trim_counts = parse_figures(results["trim_bench"], TRIM_BENCH_FIGURES)
+    transistor_current, _ = operating_current(results["trimmed_current"])
     current_error_pct = 100 * (model["model_opamp_current_ua"] - transistor_current) / transistor_current
 
     print(f"transistor_gain_db = {transistor_gain_db:.6g}")

@@ -67,7 +67,7 @@ The capacitor array is on the west side. Cin_p and Cin_n units are interleaved a
 
 The project needs the machine's `signoff` command, ngspice, Magic, Icarus Verilog and the SKY130 PDK under `$PDK_ROOT`. `signoff` is the project's sign-off: it runs the benches at every corner and holds each figure to the specification's limits. Only a run whose last line says SIGNOFF PASS is signed off.
 
-Two commands do all the set-up on a fresh machine (they install numpy, matplotlib and pytest by pip when missing):
+Two commands do all the set-up on a fresh machine (they install numpy, matplotlib, pytest and pytest-xdist by pip when missing):
 
 ```
 make channel     # the whole channel at the typical corner; prints gain_db
