@@ -629,9 +629,14 @@ Repairs from the review of the second landing
      - With both blocks extracted and two more configurations, CI must still
        finish within 15 minutes on 8 cores.
      - risks CI
-     - ``make signoff`` runs the four configurations in turn, and
-       ``.ci/run`` prints its own time.
-     - Exists: the ``.ci/run`` log of this landing (CI_SECONDS s on 8 cores).
+     - The first clean-clone run took 1142 s: the ``model`` bench ran its
+       twenty transistor runs one after another at each corner, in the
+       channel's run and again under its planted fault. They now run four
+       at once, the tests run on four pytest workers, and ``make signoff``
+       runs the four configurations side by side. ``.ci/run`` prints its
+       own time.
+     - Exists: the ``.ci/run`` log of a clean clone on 2026-12-25, 549 s on
+       8 cores, all four configurations SIGNOFF PASS.
 
 The wire estimates of R5-1 were removed with ``cells/wire_loads.py`` and its
 test once the bias blocks were drawn, because every block's wiring is now

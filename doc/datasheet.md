@@ -150,9 +150,9 @@ The `model` bench runs the procedure on the real-number model at every corner, f
 | Dies | 16,281 | 16,281 | 16,281 |
 | Pass the tester's check | 8,991 | 9,936 | 7,965 |
 | Escapes | 0 | 0 | 0 |
-| Fail the check but stay inside the window (overkill) | 1,462 | 1,580 | 1,305 |
+| Fail the check but stay inside the window (overkill) | 1,468 | 1,582 | 1,307 |
 | Clamped code | 7,290 | 6,345 | 8,316 |
-| Worst error of a passing die over temperature and supply | 5.89% | 6.09% | 5.81% |
+| Worst error of a passing die over temperature and supply | 5.86% | 6.07% | 5.78% |
 | Worst ratio error of a passing die (screen limit 3.0%) | 2.39% | 2.39% | 2.39% |
 
 The counts are from the model on each corner's tables in the extracted run above.
@@ -169,7 +169,7 @@ A leak on VDDA adds to both readings. The tester then picks a lower code, and th
 
 These are the model's figures for a constant leak on a die without mismatch at the middle of its code, from the trim bench in the `model` bench of the extracted run above at tt. A die whose code lands at 6 to 10 can carry a leak of several uA and still pass.
 
-A leak through a junction is worse. One that grows as an n-well diode does reaches 1 uA at 70 C from 3 nA at 27 C, so neither reading sees it, and the die leaves the 8% window when hot. Of the trim bench's six such dies, all pass the check and the screen, and six escape at tt and ss_cold and five at ff_hot. The procedure cannot screen them. If your application needs them rejected, add a reading with VREF at 0 V, where I(VDDA) is the leak alone, at a raised temperature.
+A leak through a junction is worse. One that grows as an n-well diode does reaches 1 uA at 70 C from 3 nA at 27 C, so neither reading sees it, and the die leaves the 8% window when hot. Of the trim bench's six such dies, all pass the check and the screen, and all six escape at every corner. The procedure cannot screen them. If your application needs them rejected, add a reading with VREF at 0 V, where I(VDDA) is the leak alone, at a raised temperature.
 
 ## Behavioural model
 
@@ -179,17 +179,17 @@ Its parameters are the package `afe_corner_pkg`, which `benches/model.py` writes
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Gain at 100 Hz, transistors | 33.907 dB | 33.915 dB | 33.897 dB |
+| Gain at 100 Hz, transistors | 33.907 dB | 33.914 dB | 33.897 dB |
 | Gain at 100 Hz, model (tone in Icarus) | 33.967 dB | 33.968 dB | 33.966 dB |
 | Model less transistors | +0.060 dB | +0.054 dB | +0.069 dB |
-| High-pass corner at the corner's temperature, model (transistors) | 3.53 mHz (3.59 mHz) | 80.8 uHz (93.6 uHz) | 0.278 Hz (0.275 Hz) |
+| High-pass corner at the corner's temperature, model (transistors) | 3.50 mHz (3.50 mHz) | 92.7 uHz (116 uHz) | 0.278 Hz (0.276 Hz) |
 | Upper -3 dB corner, model (transistors) | 12.6 kHz (12.7 kHz) | 11.3 kHz (11.4 kHz) | 14.1 kHz (14.3 kHz) |
 | Input noise, 1 Hz to 1 kHz, model (transistors) | 4.11 uVrms (4.15) | 3.94 uVrms (3.98) | 4.90 uVrms (5.04) |
 | Trim code, model (transistors) | 8 (8) | 12 (12) | 4 (4) |
-| I(VDDA) after trim at the corner, model (transistors) | 9.904 uA (9.904) | 10.158 uA (10.153) | 9.658 uA (9.658) |
-| Largest current error between table points | 0.068% | 0.060% | 0.068% |
+| I(VDDA) after trim at the corner, model (transistors) | 9.906 uA (9.906) | 10.161 uA (10.153) | 9.660 uA (9.660) |
+| Largest current error between table points | 0.058% | 0.069% | 0.056% |
 
-The model's gain comes from a 100 Hz tone through the model in Icarus, and the transistor gain from an AC run of the whole channel in the same `model` bench. The two project rows `model_trim_current` (the model's trimmed current against the transistors' at the same code, within 1%) and `model_gain_window` (the model's own gain within 33 dB to 35 dB) hold at every corner. The model's upper corner and noise are printed for comparison and gate nothing.
+The figures are the `model` bench's at each corner in the extracted-blocks run above (the transistor figures in brackets are from the same run's benches). The model's gain comes from a 100 Hz tone through the model in Icarus, and the transistor gain from an AC run of the whole channel in the same `model` bench. The two project rows `model_trim_current` (the model's trimmed current against the transistors' at the same code, within 1%) and `model_gain_window` (the model's own gain within 33 dB to 35 dB) hold at every corner. The model's upper corner and noise are printed for comparison and gate nothing.
 
 ## Limitations
 
