@@ -278,9 +278,10 @@ Failures met while drawing it:
 Planted fault of the bias block
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-A layout slip in the bias block that LVS passes and a row catches is not
-built yet, and ``signoff/pending`` lists it. Three attempts are recorded, each
-on a patched copy of the project on 2026-12-25.
+The bias block's planted layout fault took four attempts, each on a patched
+copy of the project on 2026-12-25. The first three found no slip that LVS
+passes and a row catches; the fourth is the fault that ``signoff/afe.toml``
+plants.
 
 1. The resistor array drawn at l = 60 um instead of 100 um (its offsets follow
    the length, so the wiring stays whole). The bias current then rises by
@@ -306,6 +307,24 @@ on a patched copy of the project on 2026-12-25.
    pfet_01v8_lvt body"). Slips of placement, such as a unit of one mirror leg
    swapped with one of another, leave the netlist unchanged, and the
    simulation has no gradient to show them.
+4. A slip of unit size that LVS merges away. LVS adds the widths of parallel
+   devices before it compares them, so a mirror leg of five 0.5 um units
+   drawn as one pfet 2.5 um wide matches the schematic. The kit's narrow
+   pfets have a lower threshold than wide ones: in a schematic operating
+   point at tt, five units beside a ten-unit diode at 1 uA copy 0.499 uA and
+   one 2.5 um device copies 0.120 uA. ``tests/faults/dac_leg_one_wide_device.patch``
+   draws the DAC input leg so, in five slots of the mirror column. On the
+   patched copy, ``signoff run signoff/afe_bias.toml --only drc,lvs,pex``
+   passes DRC and LVS, the extracted block holds one pfet of w = 2.5, and
+   ``signoff run signoff/afe_channel.toml --only lvs`` passes. The trim bench
+   on the extracted blocks (``signoff sim signoff/afe.toml trim --corner tt
+   --samples 0``) reads 2.45 uA at mid code against 9.91 uA unpatched, clamps
+   the code at 15, and the op-amp current is 2.99 uA against the row's 9.2 uA
+   to 10.8 uA. The fault ``dac_leg_one_wide_device`` plants the patch and
+   rebuilds the layout, and ``opamp_current`` must miss; in ``signoff run
+   signoff/afe.toml --only faults`` it read 2.42 uA to 4.05 uA after trim
+   over the three corners, on the extracted blocks. Every unit of the
+   drawn mirror column is a 0.5 um device, as the schematic's are.
 
 Model
 -----

@@ -57,7 +57,7 @@ Four configurations sign off the project, and CI runs each. Each verdict below i
 | `signoff/afe_core.toml` | the drawn core: DRC (KLayout and Magic's full rules), LVS, extraction, and the loop phase margin of the extracted core alone with a 1 uA bias from the bench | 89.2 deg at worst (ff_hot); 294.78 um x 165.40 um | SIGNOFF PASS |
 | `signoff/afe_bias.toml` | the drawn bias block: DRC, LVS, extraction, and the start-up after a 1 us and a 1 ms VDDB ramp on the extracted block alone | 25.2 us at worst (ss_cold, 1 us); 74.50 um x 158.20 um | SIGNOFF PASS |
 | `signoff/afe_channel.toml` | the whole macro: DRC, LVS, the LEF, extraction, and the gain at 100 Hz of the flat macro | 33.91 dB at worst (ff_hot); 386.28 um x 178.40 um, 68,912 um2 | SIGNOFF PASS |
-| `signoff/afe.toml` | every row of the specification and the project's own, with both blocks extracted, and the planted faults | the table above | SIGNOFF PASS |
+| `signoff/afe.toml` | every row of the specification and the project's own, with both blocks extracted, and the five planted faults: a feedback-capacitor slip caught on the transistors and on the model, a reversed trim bus, and one layout slip in each drawn block | the table above | SIGNOFF PASS |
 
 ![Whole macro](doc/afe_channel_layout.png)
 
