@@ -635,8 +635,9 @@ Repairs from the review of the second landing
        at once, the tests run on four pytest workers, and ``make signoff``
        runs the four configurations side by side. ``.ci/run`` prints its
        own time.
-     - Exists: the ``.ci/run`` log of a clean clone on 2026-12-25, 549 s on
-       8 cores, all four configurations SIGNOFF PASS.
+     - Exists: the ``.ci/run`` log of a clean clone on 2026-12-25, 662 s on
+       8 cores with the bias block's planted fault added, all four
+       configurations SIGNOFF PASS.
 
 The wire estimates of R5-1 were removed with ``cells/wire_loads.py`` and its
 test once the bias blocks were drawn, because every block's wiring is now
