@@ -3,32 +3,21 @@
 # Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/afe_core.tcl
 # Coordinates are internal units of 5 nm.
 
-# Paint one rectangle
-proc core_paint {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Paint a wire of the given width along a horizontal or vertical run
-proc core_run {layer width x1 y1 x2 y2} {
-    set half [expr {$width / 2}]
-    core_paint $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-        [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
-}
+source [file join [file dirname [info script]] wiring.tcl]
 
 # Drop a via2 centred on x y, with its metal2 and metal3 pads
 proc core_via2 {x y} {
-    core_paint metal2 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
-    core_paint metal3 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
-    core_paint via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
+    wiring_paint metal2 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
+    wiring_paint metal3 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
+    wiring_paint via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
 }
 
 # Join two metal2 pins across, then up or down, and return both centres
 proc core_corner {width from to} {
-    lassign [core_centre $from] from_x from_y
-    lassign [core_centre $to] to_x to_y
-    core_run metal2 $width $from_x $from_y $to_x $from_y
-    core_run metal2 $width $to_x $from_y $to_x $to_y
+    lassign [wiring_centre $from] from_x from_y
+    lassign [wiring_centre $to] to_x to_y
+    wiring_run metal2 $width $from_x $from_y $to_x $from_y
+    wiring_run metal2 $width $to_x $from_y $to_x $to_y
     return [list $from_x $from_y $to_x $to_y]
 }
 
@@ -36,10 +25,10 @@ proc core_corner {width from to} {
 # along the jog column to the pin's height, and into the metal2 pin
 proc core_input_run {width column_x run_y jog_x pin_x pin_y} {
     core_via2 $column_x $run_y
-    core_run metal3 $width $column_x $run_y $jog_x $run_y
-    core_run metal3 $width $jog_x $run_y $jog_x $pin_y
+    wiring_run metal3 $width $column_x $run_y $jog_x $run_y
+    wiring_run metal3 $width $jog_x $run_y $jog_x $pin_y
     core_via2 $jog_x $pin_y
-    core_run metal2 $width $jog_x $pin_y $pin_x $pin_y
+    wiring_run metal2 $width $jog_x $pin_y $pin_x $pin_y
 }
 
 # Place a block with its origin at x y, flipped top to bottom on request
@@ -66,16 +55,10 @@ proc core_pin {pins name x y {flip ""}} {
     return [list $layer [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
 }
 
-# Centre of a pin rectangle
-proc core_centre {rect} {
-    lassign $rect layer x1 y1 x2 y2
-    return [list [expr {($x1 + $x2) / 2}] [expr {($y1 + $y2) / 2}]]
-}
-
 # Label a net on a copy of its metal; ports also become pins of the cell and are kept
 proc core_label {name rect {kind net}} {
     lassign $rect layer x1 y1 x2 y2
-    core_paint $layer $x1 $y1 $x2 $y2
+    wiring_paint $layer $x1 $y1 $x2 $y2
     label $name c $layer
     if {$kind eq "port"} {
         port make
@@ -140,8 +123,8 @@ proc draw_afe_core {} {
 
     # Inputs to the pair on metal3, each dropping to its metal2 pin at the op-amp's edge.
     # inn crosses fb and inp crosses vcm once each, at right angles.
-    lassign [core_centre $amp_pin(inn)] amp_inn_x amp_inn_y
-    lassign [core_centre $amp_pin(inp)] amp_inp_x amp_inp_y
+    lassign [wiring_centre $amp_pin(inn)] amp_inn_x amp_inn_y
+    lassign [wiring_centre $amp_pin(inp)] amp_inp_x amp_inp_y
     set inn_jog_x [expr {$amp_x - 600}]
     set inp_jog_x [expr {$amp_x - 300}]
     set inn_run_y [expr {$inn_y + 250}]
@@ -154,27 +137,27 @@ proc draw_afe_core {} {
     lassign $amp_pin(vss) layer amp_vss_x1 amp_vss_y1 amp_vss_x2 amp_vss_y2
     set right_x [expr {$amp_vss_x2 + 300}]
     set ground_y 100
-    core_run metal3 200 [expr {($vss_x1 + $vss_x2) / 2}] $ground_y $right_x $ground_y
-    core_run metal3 200 $right_x $ground_y $right_x [expr {($amp_vss_y1 + $amp_vss_y2) / 2}]
-    core_run metal2 $width $amp_vss_x1 [expr {($amp_vss_y1 + $amp_vss_y2) / 2}] \
+    wiring_run metal3 200 [expr {($vss_x1 + $vss_x2) / 2}] $ground_y $right_x $ground_y
+    wiring_run metal3 200 $right_x $ground_y $right_x [expr {($amp_vss_y1 + $amp_vss_y2) / 2}]
+    wiring_run metal2 $width $amp_vss_x1 [expr {($amp_vss_y1 + $amp_vss_y2) / 2}] \
         $right_x [expr {($amp_vss_y1 + $amp_vss_y2) / 2}]
     core_via2 $right_x [expr {($amp_vss_y1 + $amp_vss_y2) / 2}]
 
     # Feedback side down the gap and along the bottom, to leave beside out
-    lassign [core_centre $amp_pin(out)] out_x out_y
+    lassign [wiring_centre $amp_pin(out)] out_x out_y
     set fb_down_x 36860
     set port_y 550
-    core_run metal2 $width $b_x $fb_y $fb_down_x $fb_y
-    core_run metal2 $width $fb_down_x $fb_y $fb_down_x $port_y
-    core_run metal2 $width $fb_down_x $port_y [expr {$out_x - 500}] $port_y
+    wiring_run metal2 $width $b_x $fb_y $fb_down_x $fb_y
+    wiring_run metal2 $width $fb_down_x $fb_y $fb_down_x $port_y
+    wiring_run metal2 $width $fb_down_x $port_y [expr {$out_x - 500}] $port_y
 
     # Common-mode level down the gap to its port
     set vcm_down_x 36600
-    core_run metal2 $width $pb_x $vcm_y $vcm_down_x $vcm_y
-    core_run metal2 $width $vcm_down_x $vcm_y $vcm_down_x $port_y
+    wiring_run metal2 $width $pb_x $vcm_y $vcm_down_x $vcm_y
+    wiring_run metal2 $width $vcm_down_x $vcm_y $vcm_down_x $port_y
 
     # Output down to its port beside fb
-    core_run metal3 $width $out_x $out_y $out_x $port_y
+    wiring_run metal3 $width $out_x $out_y $out_x $port_y
 
     # Ports, in the schematic's order
     set half [expr {$width / 2}]

@@ -1,38 +1,6 @@
 # Bias core transistors
 
-# Paint one rectangle
-proc bias_core_paint {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Paint a contact with the metal it needs below and above.
-# The surround is grown on every side, which also meets the kit's one-direction rules.
-proc bias_core_contact {type x1 y1 x2 y2} {
-    set surround [dict get {
-        mcon {metal1 12}
-        via1 {metal1 6 metal2 6}
-        via2 {metal2 9 metal3 5}
-    } $type]
-    foreach {layer grow} $surround {
-        bias_core_paint $layer [expr {$x1 - $grow}] [expr {$y1 - $grow}] \
-            [expr {$x2 + $grow}] [expr {$y2 + $grow}]
-    }
-    bias_core_paint $type $x1 $y1 $x2 $y2
-}
-
-# Paint a minimum contact centred on x y
-proc bias_core_via {type x y} {
-    set half [dict get {mcon 17 via1 26 via2 28} $type]
-    bias_core_contact $type [expr {$x - $half}] [expr {$y - $half}] \
-        [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# Lift a metal1 point to metal3
-proc bias_core_lift {x y} {
-    bias_core_via via1 $x $y
-    bias_core_via via2 $x $y
-}
+source [file join [file dirname [info script]] wiring.tcl]
 
 # Place a device by the centre of its channel
 proc bias_core_place {device x y} {
@@ -49,21 +17,21 @@ proc bias_core_tap {kind x1 y1 x2 y2} {
     } else {
         set inner [list $x1 [expr {$y1 + 30}] $x2 [expr {$y2 - 30}]]
     }
-    bias_core_paint $diffusion $x1 $y1 $x2 $y2
-    bias_core_paint locali $x1 $y1 $x2 $y2
-    bias_core_paint $contact {*}$inner
-    bias_core_contact mcon {*}$inner
+    wiring_paint $diffusion $x1 $y1 $x2 $y2
+    wiring_paint locali $x1 $y1 $x2 $y2
+    wiring_paint $contact {*}$inner
+    wiring_contact mcon {*}$inner
 }
 
 # Join the pads of a run of rows on one side
 proc bias_core_join {x1 x2 low high half} {
-    bias_core_paint metal1 $x1 [expr {$low - $half}] $x2 [expr {$high + $half}]
+    wiring_paint metal1 $x1 [expr {$low - $half}] $x2 [expr {$high + $half}]
 }
 
 # Fill the poly between the rows of one gate plate
 proc bias_core_plate {x1 x2 rows half} {
     foreach low [lrange $rows 0 end-1] high [lrange $rows 1 end] {
-        bias_core_paint poly $x1 [expr {$low + $half}] $x2 [expr {$high - $half}]
+        wiring_paint poly $x1 [expr {$low + $half}] $x2 [expr {$high - $half}]
     }
 }
 
@@ -117,9 +85,9 @@ proc draw_bias_core {} {
     set gate_half 396
 
     # Draw the well and its tap on the left, under the vdd strip
-    bias_core_paint nwell 104 150 1194 [expr {$top_row + 150}]
+    wiring_paint nwell 104 150 1194 [expr {$top_row + 150}]
     bias_core_tap n 140 200 174 [expr {$top_row + 94}]
-    bias_core_paint metal1 120 20 [lindex $left_pad 0] [expr {$top_row + 137}]
+    wiring_paint metal1 120 20 [lindex $left_pad 0] [expr {$top_row + 137}]
 
     # Place the units
     foreach role $roles y $rows index [lsearch -all $roles *] {
@@ -141,8 +109,8 @@ proc draw_bias_core {} {
     foreach y [list $bottom_row $top_row] side {-1 1} {
         set contact [expr {$y + 114 * $side}]
         set span [lsort -integer [list [expr {$y - 50 * $side}] [expr {$contact + 23 * $side}]]]
-        bias_core_paint metal1 [expr {$column_x + $gate_half}] [lindex $span 0] [lindex $right_pad 1] [lindex $span 1]
-        bias_core_paint metal1 [lindex $left_pad 0] [expr {$contact - 23}] \
+        wiring_paint metal1 [expr {$column_x + $gate_half}] [lindex $span 0] [lindex $right_pad 1] [lindex $span 1]
+        wiring_paint metal1 [lindex $left_pad 0] [expr {$contact - 23}] \
             [expr {$column_x - $gate_half}] [expr {$contact + 23}]
     }
 
@@ -150,11 +118,11 @@ proc draw_bias_core {} {
     set diode_low [lindex $rows 12]
     set diode_high [lindex $rows 13]
     set gate_y [expr {$diode_low + 114}]
-    bias_core_paint metal1 [expr {$column_x + $gate_half}] [expr {$diode_low - 50}] \
+    wiring_paint metal1 [expr {$column_x + $gate_half}] [expr {$diode_low - 50}] \
         [lindex $right_pad 1] [expr {$diode_high + 50}]
     set gate_x 400
-    bias_core_lift $gate_x $gate_y
-    bias_core_paint metal3 0 [expr {$gate_y - 40}] [expr {$gate_x + 33}] [expr {$gate_y + 40}]
+    wiring_lift $gate_x $gate_y
+    wiring_paint metal3 0 [expr {$gate_y - 40}] [expr {$gate_x + 33}] [expr {$gate_y + 40}]
 
     # Run the output tracks over the gates, down to the bottom edge.
     # Each drain reaches its track on a metal1 stub under the tracks to its right.
@@ -163,11 +131,11 @@ proc draw_bias_core {} {
         set top 0
         foreach role $roles y $rows {
             if {$role ne $net} continue
-            bias_core_paint metal1 [expr {$x - 32}] [expr {$y - 32}] [lindex $right_pad 1] [expr {$y + 32}]
-            bias_core_via via1 $x $y
+            wiring_paint metal1 [expr {$x - 32}] [expr {$y - 32}] [lindex $right_pad 1] [expr {$y + 32}]
+            wiring_via via1 $x $y
             set top [expr {max($top, $y + 32)}]
         }
-        bias_core_paint metal2 [expr {$x - 40}] 0 [expr {$x + 40}] $top
+        wiring_paint metal2 [expr {$x - 40}] 0 [expr {$x + 40}] $top
         dict set track_top $net $top
     }
 
@@ -195,7 +163,7 @@ proc draw_bias_core {} {
     bias_core_plate [expr {$stack_x - $stack_half}] [expr {$stack_x + $stack_half}] [lrange $stack_rows 3 end] 42
 
     # Draw the well from the mirror column to the inverter, and the tap along the bottom
-    bias_core_paint nwell 1100 120 [expr {$stack_x + 1694}] 1960
+    wiring_paint nwell 1100 120 [expr {$stack_x + 1694}] 1960
     bias_core_tap n [expr {$stack_x - 1658}] 160 [expr {$stack_x + 1658}] 194
 
     # Chain the stacks: left joins bias, s1, p1, p3, p5, p7 and right joins s2, vdd, p2, p4, p6, kill
@@ -218,8 +186,8 @@ proc draw_bias_core {} {
     set inverter_n_y 640
     bias_core_place $inverter_p $inverter_x $inverter_p_y
     bias_core_place $inverter_n $inverter_x $inverter_n_y
-    bias_core_paint nwell [expr {$stack_x + 1600}] 120 5220 524
-    bias_core_paint metal1 [expr {$inverter_x + 106}] [expr {$inverter_p_y - 42}] \
+    wiring_paint nwell [expr {$stack_x + 1600}] 120 5220 524
+    wiring_paint metal1 [expr {$inverter_x + 106}] [expr {$inverter_p_y - 42}] \
         [expr {$inverter_x + 152}] [expr {$inverter_n_y + 42}]
 
     # Place the sense diode below the kill device, sharing its gate contact
@@ -229,51 +197,51 @@ proc draw_bias_core {} {
     set sense_gate_y [expr {$sense_y + 97}]
     bias_core_place $sense_diode $sense_x $sense_y
     bias_core_place $kill_device $sense_x $kill_y
-    bias_core_paint metal1 [expr {$sense_x + 396}] [expr {$sense_y - 42}] \
+    wiring_paint metal1 [expr {$sense_x + 396}] [expr {$sense_y - 42}] \
         [expr {$sense_x + 452}] [expr {$sense_gate_y + 23}]
 
     # Tap the nfets from above and tie their sources to the tap on a strip at the left
     set ground_x {4770 4820}
     set tap_y {1450 1484}
     bias_core_tap p [expr {$sense_x - 458}] [lindex $tap_y 0] [expr {$sense_x + 458}] [lindex $tap_y 1]
-    bias_core_paint metal1 [lindex $ground_x 0] [expr {[lindex $tap_y 0] - 16}] $right_edge [expr {[lindex $tap_y 1] + 16}]
+    wiring_paint metal1 [lindex $ground_x 0] [expr {[lindex $tap_y 0] - 16}] $right_edge [expr {[lindex $tap_y 1] + 16}]
     set plate_contact [expr {[lindex $stack_rows end] + 106}]
-    bias_core_paint metal1 [lindex $ground_x 0] [expr {$inverter_n_y - 42}] \
+    wiring_paint metal1 [lindex $ground_x 0] [expr {$inverter_n_y - 42}] \
         [lindex $ground_x 1] [expr {$plate_contact + 23}]
     foreach {y half} [list $inverter_n_y 42 $sense_y 42 $kill_y 168] {
-        bias_core_paint metal1 [lindex $ground_x 1] [expr {$y - $half}] [expr {$sense_x - 452}] [expr {$y + $half}]
+        wiring_paint metal1 [lindex $ground_x 1] [expr {$y - $half}] [expr {$sense_x - 452}] [expr {$y + $half}]
     }
 
     # Tie the pull-up gates to vss
-    bias_core_paint metal1 [lindex $stack_gate 1] [expr {$plate_contact - 23}] \
+    wiring_paint metal1 [lindex $stack_gate 1] [expr {$plate_contact - 23}] \
         [lindex $ground_x 1] [expr {$plate_contact + 23}]
 
     puts "bias_core: wiring the start-up nets"
 
     # Tie the mirror strip, the stack tap, the stack sources and the inverter source to the vdd strap
-    bias_core_paint metal1 120 20 [expr {$stack_x + 1658}] 140
-    bias_core_paint metal1 [expr {$stack_x - 1658}] 20 [expr {$stack_x + 1658}] 200
-    bias_core_paint metal2 1080 0 $right_edge 160
-    bias_core_contact via1 1100 50 [expr {$stack_x + 1630}] 110
+    wiring_paint metal1 120 20 [expr {$stack_x + 1658}] 140
+    wiring_paint metal1 [expr {$stack_x - 1658}] 20 [expr {$stack_x + 1658}] 200
+    wiring_paint metal2 1080 0 $right_edge 160
+    wiring_contact via1 1100 50 [expr {$stack_x + 1630}] 110
     set stack_vdd_x [expr {$stack_x + 1629}]
-    bias_core_via via1 $stack_vdd_x 749
-    bias_core_paint metal2 [expr {$stack_vdd_x - 32}] 0 [expr {$stack_vdd_x + 32}] 781
+    wiring_via via1 $stack_vdd_x 749
+    wiring_paint metal2 [expr {$stack_vdd_x - 32}] 0 [expr {$stack_vdd_x + 32}] 781
     set inverter_vdd_x [expr {$inverter_x - 129}]
-    bias_core_via via1 $inverter_vdd_x $inverter_p_y
-    bias_core_paint metal2 [expr {$inverter_vdd_x - 32}] 0 [expr {$inverter_vdd_x + 32}] [expr {$inverter_p_y + 32}]
+    wiring_via via1 $inverter_vdd_x $inverter_p_y
+    wiring_paint metal2 [expr {$inverter_vdd_x - 32}] 0 [expr {$inverter_vdd_x + 32}] [expr {$inverter_p_y + 32}]
 
     # Join kill from the pull-up stack to the kill device's drain and both inverter gates
     set kill_right [expr {$sense_x + 429}]
     set kill_top [lindex $stack_rows end]
-    bias_core_via via1 $stack_vdd_x $kill_top
-    bias_core_via via1 $kill_right $kill_y
-    bias_core_via via1 $inverter_x [expr {$inverter_p_y - 106}]
-    bias_core_via via1 $inverter_x [expr {$inverter_n_y + 97}]
-    bias_core_paint metal2 [expr {$stack_vdd_x - 32}] [expr {$kill_top - 32}] [expr {$kill_right + 32}] [expr {$kill_top + 32}]
+    wiring_via via1 $stack_vdd_x $kill_top
+    wiring_via via1 $kill_right $kill_y
+    wiring_via via1 $inverter_x [expr {$inverter_p_y - 106}]
+    wiring_via via1 $inverter_x [expr {$inverter_n_y + 97}]
+    wiring_paint metal2 [expr {$stack_vdd_x - 32}] [expr {$kill_top - 32}] [expr {$kill_right + 32}] [expr {$kill_top + 32}]
     set kill_bar [expr {$inverter_n_y + 97}]
-    bias_core_paint metal2 [expr {$kill_right - 32}] [expr {$kill_bar - 32}] [expr {$kill_right + 32}] [expr {$kill_top + 32}]
-    bias_core_paint metal2 [expr {$inverter_x - 32}] [expr {$kill_bar - 32}] [expr {$kill_right + 32}] [expr {$kill_bar + 32}]
-    bias_core_paint metal2 [expr {$inverter_x - 32}] [expr {$inverter_p_y - 138}] \
+    wiring_paint metal2 [expr {$kill_right - 32}] [expr {$kill_bar - 32}] [expr {$kill_right + 32}] [expr {$kill_top + 32}]
+    wiring_paint metal2 [expr {$inverter_x - 32}] [expr {$kill_bar - 32}] [expr {$kill_right + 32}] [expr {$kill_bar + 32}]
+    wiring_paint metal2 [expr {$inverter_x - 32}] [expr {$inverter_p_y - 138}] \
         [expr {$inverter_x + 32}] [expr {$kill_bar + 32}]
 
     # Take run from the inverter drains to the trickle stack's gate contact
@@ -281,34 +249,34 @@ proc draw_bias_core {} {
     set run_y 520
     set run_drop 4500
     set run_gate_y [expr {[lindex $stack_rows 0] - 106}]
-    bias_core_lift $run_x $run_y
-    bias_core_lift $run_drop $run_gate_y
-    bias_core_paint metal3 [expr {$run_drop - 40}] [expr {$run_y - 40}] [expr {$run_x + 33}] [expr {$run_y + 40}]
-    bias_core_paint metal3 [expr {$run_drop - 40}] [expr {$run_gate_y - 33}] [expr {$run_drop + 40}] [expr {$run_y + 40}]
+    wiring_lift $run_x $run_y
+    wiring_lift $run_drop $run_gate_y
+    wiring_paint metal3 [expr {$run_drop - 40}] [expr {$run_y - 40}] [expr {$run_x + 33}] [expr {$run_y + 40}]
+    wiring_paint metal3 [expr {$run_drop - 40}] [expr {$run_gate_y - 33}] [expr {$run_drop + 40}] [expr {$run_y + 40}]
 
     # Take sense from the column's bottom unit over the stacks to the shared gate contact
     set sense_row [lindex $rows [lsearch $roles sense]]
     set sense_via 1200
-    bias_core_paint metal1 [lindex $right_pad 1] [expr {$sense_row - 32}] [expr {$sense_via + 32}] [expr {$sense_row + 32}]
-    bias_core_lift $sense_via $sense_row
-    bias_core_lift $sense_x $sense_gate_y
-    bias_core_paint metal3 [expr {$sense_via - 40}] [expr {$sense_row - 33}] [expr {$sense_via + 40}] [expr {$sense_gate_y + 40}]
-    bias_core_paint metal3 [expr {$sense_via - 40}] [expr {$sense_gate_y - 40}] [expr {$sense_x + 33}] [expr {$sense_gate_y + 40}]
+    wiring_paint metal1 [lindex $right_pad 1] [expr {$sense_row - 32}] [expr {$sense_via + 32}] [expr {$sense_row + 32}]
+    wiring_lift $sense_via $sense_row
+    wiring_lift $sense_x $sense_gate_y
+    wiring_paint metal3 [expr {$sense_via - 40}] [expr {$sense_row - 33}] [expr {$sense_via + 40}] [expr {$sense_gate_y + 40}]
+    wiring_paint metal3 [expr {$sense_via - 40}] [expr {$sense_gate_y - 40}] [expr {$sense_x + 33}] [expr {$sense_gate_y + 40}]
 
     # Join the trickle stack's output and the tail unit on one bias riser beside the column
     set bias_x 1310
     set bias_low [lindex $stack_rows 0]
     set bias_high [lindex $rows [lsearch $roles bias]]
-    bias_core_paint metal1 [expr {$bias_x - 32}] [expr {$bias_low - 32}] [lindex $stack_left 0] [expr {$bias_low + 32}]
-    bias_core_via via1 $bias_x $bias_low
-    bias_core_via via1 [expr {$column_x + 429}] $bias_high
-    bias_core_paint metal2 [expr {$column_x + 397}] [expr {$bias_high - 32}] [expr {$bias_x + 40}] [expr {$bias_high + 32}]
-    bias_core_paint metal2 [expr {$bias_x - 40}] [expr {$bias_low - 32}] [expr {$bias_x + 40}] [expr {$bias_high + 32}]
+    wiring_paint metal1 [expr {$bias_x - 32}] [expr {$bias_low - 32}] [lindex $stack_left 0] [expr {$bias_low + 32}]
+    wiring_via via1 $bias_x $bias_low
+    wiring_via via1 [expr {$column_x + 429}] $bias_high
+    wiring_paint metal2 [expr {$column_x + 397}] [expr {$bias_high - 32}] [expr {$bias_x + 40}] [expr {$bias_high + 32}]
+    wiring_paint metal2 [expr {$bias_x - 40}] [expr {$bias_low - 32}] [expr {$bias_x + 40}] [expr {$bias_high + 32}]
 
     # Lift the ground row to its pin at the right edge
     set ground_y [expr {([lindex $tap_y 0] + [lindex $tap_y 1]) / 2}]
-    bias_core_via via1 5850 $ground_y
-    bias_core_paint metal2 5800 [expr {$ground_y - 40}] $right_edge [expr {$ground_y + 40}]
+    wiring_via via1 5850 $ground_y
+    wiring_paint metal2 5800 [expr {$ground_y - 40}] $right_edge [expr {$ground_y + 40}]
 
     select clear
     units {*}$saved_units

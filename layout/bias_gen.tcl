@@ -1,25 +1,14 @@
 # Bias generator block
 
+source [file join [file dirname [info script]] wiring.tcl]
 source [file join [file dirname [info script]] bias_core.tcl]
 source [file join [file dirname [info script]] servo_amp.tcl]
 
-# Paint one rectangle
-proc bias_gen_paint {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
 # Drop a via2 centred on x y, with its metal2 and metal3 pads
 proc bias_gen_via2 {x y} {
-    bias_gen_paint metal2 [expr {$x - 37}] [expr {$y - 37}] [expr {$x + 37}] [expr {$y + 37}]
-    bias_gen_paint metal3 [expr {$x - 33}] [expr {$y - 33}] [expr {$x + 33}] [expr {$y + 33}]
-    bias_gen_paint via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
-}
-
-# A block's pin rectangle moved by x y
-proc bias_gen_pin {pins name x y} {
-    lassign [dict get $pins $name] layer x1 y1 x2 y2
-    return [list $layer [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]]
+    wiring_paint metal2 [expr {$x - 37}] [expr {$y - 37}] [expr {$x + 37}] [expr {$y + 37}]
+    wiring_paint metal3 [expr {$x - 33}] [expr {$y - 33}] [expr {$x + 33}] [expr {$y + 33}]
+    wiring_paint via2 [expr {$x - 28}] [expr {$y - 28}] [expr {$x + 28}] [expr {$y + 28}]
 }
 
 proc draw_bias_gen {} {
@@ -49,7 +38,7 @@ proc draw_bias_gen {} {
     identify xservo
     select clear
     foreach name {vss bias inp inn out n1} {
-        set servo_pin($name) [bias_gen_pin $servo $name $servo_x $servo_y]
+        set servo_pin($name) [wiring_pin $servo $name $servo_x $servo_y]
     }
 
     # Join vr from its mirror track to the servo's inp
@@ -58,7 +47,7 @@ proc draw_bias_gen {} {
     lassign [dict get $core vr_riser] layer riser_x1
     set vr_x [expr {$riser_x1 + 40}]
     bias_gen_via2 $vr_x $vr_y
-    bias_gen_paint metal3 [expr {$vr_x - 33}] $y1 $x2 $y2
+    wiring_paint metal3 [expr {$vr_x - 33}] $y1 $x2 $y2
 
     # Join bias from its riser to the servo's source strip
     lassign $servo_pin(bias) layer x1 y1 x2 y2
@@ -66,28 +55,28 @@ proc draw_bias_gen {} {
     lassign [dict get $core bias_riser] layer riser_x1
     set bias_x [expr {$riser_x1 + 40}]
     bias_gen_via2 $bias_x $bias_y
-    bias_gen_paint metal3 [expr {$bias_x - 33}] [expr {$bias_y - 40}] $x2 [expr {$bias_y + 40}]
+    wiring_paint metal3 [expr {$bias_x - 33}] [expr {$bias_y - 40}] $x2 [expr {$bias_y + 40}]
 
     # Take servo_out to the left edge beside pass_gate
     lassign $servo_pin(out) layer x1 y1 x2 y2
-    bias_gen_paint metal3 0 $y1 $x2 $y2
+    wiring_paint metal3 0 $y1 $x2 $y2
     set servo_out [list metal3 0 $y1 80 $y2]
 
     # Take vref to the right edge and n1 to the top edge
     lassign $servo_pin(inn) layer x1 y1 x2 y2
-    bias_gen_paint metal3 $x1 $y1 $right_edge $y2
+    wiring_paint metal3 $x1 $y1 $right_edge $y2
     set vref [list metal3 [expr {$right_edge - 80}] $y1 $right_edge $y2]
     lassign $servo_pin(n1) layer x1 y1 x2 y2
-    bias_gen_paint metal3 $x1 $y1 $x2 $top_edge
+    wiring_paint metal3 $x1 $y1 $x2 $top_edge
     set n1 [list metal3 $x1 [expr {$top_edge - 80}] $x2 $top_edge]
 
     # Run the vss strap along the top, and feed the servo and the start-up devices from it
     set strap_low [expr {$top_edge - 160}]
-    bias_gen_paint metal2 0 $strap_low $right_edge $top_edge
+    wiring_paint metal2 0 $strap_low $right_edge $top_edge
     lassign $servo_pin(vss) layer x1 y1 x2 y2
-    bias_gen_paint metal2 $x1 $y1 $x2 $strap_low
+    wiring_paint metal2 $x1 $y1 $x2 $strap_low
     lassign [dict get $core vss] layer x1 y1 x2 y2
-    bias_gen_paint metal2 $x1 $y1 $x2 $strap_low
+    wiring_paint metal2 $x1 $y1 $x2 $strap_low
 
     # Paint and return the pins
     set pins [dict create \
@@ -101,7 +90,7 @@ proc draw_bias_gen {} {
         icm [dict get $core icm] \
         n1 $n1]
     dict for {name pin} $pins {
-        bias_gen_paint {*}$pin
+        wiring_paint {*}$pin
     }
     dict set pins bbox [list 0 0 $right_edge $top_edge]
 

@@ -1,9 +1,6 @@
 # Bias MIM block
 
-proc bias_mim_paint {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
+source [file join [file dirname [info script]] wiring.tcl]
 
 # Draw mim_block and return its pin rectangles
 proc draw_bias_mim {} {
@@ -58,20 +55,20 @@ proc draw_bias_mim {} {
         set low [expr {$origin_y + [lindex $bar 0]}]
         for {set row 0} {$row < $rows} {incr row} {
             set cy [expr {$origin_y + $row * $pitch_y}]
-            bias_mim_paint metal4 $stub_x1 $low $stub_x2 [expr {$cy - [lindex $stub 2]}]
+            wiring_paint metal4 $stub_x1 $low $stub_x2 [expr {$cy - [lindex $stub 2]}]
             set low [expr {$cy + [lindex $stub 2]}]
         }
 
         # Join bottom plates along the strip
         set top_y [expr {$origin_y + ($rows - 1) * $pitch_y + [lindex $strip 2]}]
-        bias_mim_paint metal4 [expr {$cx + [lindex $strip 0]}] [expr {$origin_y - [lindex $strip 2]}] \
+        wiring_paint metal4 [expr {$cx + [lindex $strip 0]}] [expr {$origin_y - [lindex $strip 2]}] \
             [expr {$cx + [lindex $strip 1]}] $top_y
 
         # Drop the bottom row's plate to the vss rail on metal2, clear of the MiM (capm.8)
         set x [expr {$cx + $via_x}]
         set y [expr {$origin_y + $via_y}]
-        bias_mim_paint via2 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
-        bias_mim_paint metal2 [expr {$x - 40}] 0 [expr {$x + 40}] [expr {$y + 40}]
+        wiring_paint via2 [expr {$x - 40}] [expr {$y - 40}] [expr {$x + 40}] [expr {$y + 40}]
+        wiring_paint metal2 [expr {$x - 40}] 0 [expr {$x + 40}] [expr {$y + 40}]
 
         if {[dict exists $spans $net]} {
             lassign [dict get $spans $net] x1 x2
@@ -88,25 +85,25 @@ proc draw_bias_mim {} {
     set pins [dict create]
     dict for {net span} $spans {
         lassign $span x1 x2
-        bias_mim_paint metal4 $x1 $bar_y1 $x2 $bar_y2
+        wiring_paint metal4 $x1 $bar_y1 $x2 $bar_y2
         dict set pins $net [list metal4 [expr {$x2 - 200}] 0 $x2 100]
-        bias_mim_paint metal4 [expr {$x2 - 200}] 0 $x2 $bar_y2
+        wiring_paint metal4 [expr {$x2 - 200}] 0 $x2 $bar_y2
     }
 
     # Run the vss rail along the bottom edge
     set last_x [expr {$origin_x + ([llength $columns] - 1) * $pitch_x}]
     set rail_x1 [expr {$origin_x + $via_x - 40}]
     set rail_x2 [expr {$last_x + $via_x + 40}]
-    bias_mim_paint metal2 $rail_x1 0 $rail_x2 100
+    wiring_paint metal2 $rail_x1 0 $rail_x2 100
 
     # Tap the substrate under both ends of the rail, so the block's extraction ties it to vss
     foreach cx [list [expr {$rail_x1 + 100}] [expr {$rail_x2 - 100}]] {
-        bias_mim_paint psubdiff [expr {$cx - 100}] 0 [expr {$cx + 100}] 100
-        bias_mim_paint locali [expr {$cx - 100}] 0 [expr {$cx + 100}] 100
-        bias_mim_paint psubdiffcont [expr {$cx - 80}] 33 [expr {$cx + 80}] 67
-        bias_mim_paint mcon [expr {$cx - 80}] 33 [expr {$cx + 80}] 67
-        bias_mim_paint metal1 [expr {$cx - 92}] 15 [expr {$cx + 92}] 85
-        bias_mim_paint via1 [expr {$cx - 26}] 24 [expr {$cx + 26}] 76
+        wiring_paint psubdiff [expr {$cx - 100}] 0 [expr {$cx + 100}] 100
+        wiring_paint locali [expr {$cx - 100}] 0 [expr {$cx + 100}] 100
+        wiring_paint psubdiffcont [expr {$cx - 80}] 33 [expr {$cx + 80}] 67
+        wiring_paint mcon [expr {$cx - 80}] 33 [expr {$cx + 80}] 67
+        wiring_paint metal1 [expr {$cx - 92}] 15 [expr {$cx + 92}] 85
+        wiring_paint via1 [expr {$cx - 26}] 24 [expr {$cx + 26}] 76
     }
     dict set pins vss [list metal2 [expr {$rail_x2 - 100}] 0 $rail_x2 100]
 

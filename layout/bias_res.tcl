@@ -1,21 +1,18 @@
 # Bias resistor array
 
-proc bias_res_paint {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
+source [file join [file dirname [info script]] wiring.tcl]
 
 # Paint a via1 centred on x y, with its metal1 and metal2 pads
 proc bias_res_via1 {x y} {
-    bias_res_paint metal1 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
-    bias_res_paint metal2 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
-    bias_res_paint via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
+    wiring_paint metal1 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+    wiring_paint metal2 [expr {$x - 32}] [expr {$y - 32}] [expr {$x + 32}] [expr {$y + 32}]
+    wiring_paint via1 [expr {$x - 26}] [expr {$y - 26}] [expr {$x + 26}] [expr {$y + 26}]
 }
 
 # Tie a unit end to the guard ring beside it on metal1
 proc bias_res_tie {x1 x2 ring_x y} {
-    bias_res_paint metal1 $x1 [expr {$y - 100}] $x2 [expr {$y + 100}]
-    bias_res_paint mcon [expr {$ring_x - 17}] [expr {$y - 50}] [expr {$ring_x + 17}] [expr {$y + 50}]
+    wiring_paint metal1 $x1 [expr {$y - 100}] $x2 [expr {$y + 100}]
+    wiring_paint mcon [expr {$ring_x - 17}] [expr {$y - 50}] [expr {$ring_x + 17}] [expr {$y + 50}]
 }
 
 # Draw res_block and return its pin rectangles
@@ -75,10 +72,10 @@ proc draw_bias_res {} {
     foreach pair $bias_top {
         lassign $pair a b
         foreach unit $pair {
-            bias_res_paint metal1 [expr {[lindex $x $unit] - $half_pad}] [expr {$array_y + $pad_top - 10}] \
+            wiring_paint metal1 [expr {[lindex $x $unit] - $half_pad}] [expr {$array_y + $pad_top - 10}] \
                 [expr {[lindex $x $unit] + $half_pad}] $y2
         }
-        bias_res_paint metal1 [expr {[lindex $x $a] - $half_pad}] $y1 [expr {[lindex $x $b] + $half_pad}] $y2
+        wiring_paint metal1 [expr {[lindex $x $a] - $half_pad}] $y1 [expr {[lindex $x $b] + $half_pad}] $y2
     }
 
     # Join cm_bias ends at the top on metal2, above the metal1 track
@@ -88,10 +85,10 @@ proc draw_bias_res {} {
         lassign $pair a b
         foreach unit $pair {
             bias_res_via1 [lindex $x $unit] [expr {$array_y + $via_y}]
-            bias_res_paint metal2 [expr {[lindex $x $unit] - 32}] [expr {$array_y + $via_y}] \
+            wiring_paint metal2 [expr {[lindex $x $unit] - 32}] [expr {$array_y + $via_y}] \
                 [expr {[lindex $x $unit] + 32}] $y2
         }
-        bias_res_paint metal2 [expr {[lindex $x $a] - 32}] $y1 [expr {[lindex $x $b] + 32}] $y2
+        wiring_paint metal2 [expr {[lindex $x $a] - 32}] $y1 [expr {[lindex $x $b] + 32}] $y2
     }
 
     # Join cm_bias ends at the bottom on metal1, vcm included
@@ -100,10 +97,10 @@ proc draw_bias_res {} {
     foreach pair $cm_bottom {
         lassign $pair a b
         foreach unit $pair {
-            bias_res_paint metal1 [expr {[lindex $x $unit] - $half_pad}] $y1 \
+            wiring_paint metal1 [expr {[lindex $x $unit] - $half_pad}] $y1 \
                 [expr {[lindex $x $unit] + $half_pad}] [expr {$array_y - $pad_top + 10}]
         }
-        bias_res_paint metal1 [expr {[lindex $x $a] - $half_pad}] $y1 [expr {[lindex $x $b] + $half_pad}] $y2
+        wiring_paint metal1 [expr {[lindex $x $a] - $half_pad}] $y1 [expr {[lindex $x $b] + $half_pad}] $y2
     }
 
     # Join bias ends at the bottom on metal2
@@ -113,10 +110,10 @@ proc draw_bias_res {} {
         lassign $pair a b
         foreach unit $pair {
             bias_res_via1 [lindex $x $unit] [expr {$array_y - $via_y}]
-            bias_res_paint metal2 [expr {[lindex $x $unit] - 32}] $y1 \
+            wiring_paint metal2 [expr {[lindex $x $unit] - 32}] $y1 \
                 [expr {[lindex $x $unit] + 32}] [expr {$array_y - $via_y}]
         }
-        bias_res_paint metal2 [expr {[lindex $x $a] - 32}] $y1 [expr {[lindex $x $b] + 32}] $y2
+        wiring_paint metal2 [expr {[lindex $x $a] - 32}] $y1 [expr {[lindex $x $b] + 32}] $y2
     }
 
     # Tie the dummies and the two chain ends at vss to the ring
@@ -135,25 +132,25 @@ proc draw_bias_res {} {
     set unit_x [lindex $x 1]
     set y [expr {$array_y + $via_y}]
     bias_res_via1 $unit_x $y
-    bias_res_paint metal2 [expr {$icm_x - 32}] [expr {$y - 32}] [expr {$unit_x + 32}] [expr {$y + 32}]
-    bias_res_paint metal2 [expr {$icm_x - 32}] [expr {$array_y + [lindex $jog 0]}] \
+    wiring_paint metal2 [expr {$icm_x - 32}] [expr {$y - 32}] [expr {$unit_x + 32}] [expr {$y + 32}]
+    wiring_paint metal2 [expr {$icm_x - 32}] [expr {$array_y + [lindex $jog 0]}] \
         [expr {$icm_x + 32}] [expr {$y + 32}]
 
     # Take vcm down from its metal1 join, and vr from unit 2's bottom end
     set vcm_x [lindex $x 1]
     set track_y [expr {$array_y - ([lindex $near 0] + [lindex $near 1]) / 2}]
     bias_res_via1 $vcm_x $track_y
-    bias_res_paint metal2 [expr {$vcm_x - 32}] [expr {$array_y + [lindex $jog 0]}] \
+    wiring_paint metal2 [expr {$vcm_x - 32}] [expr {$array_y + [lindex $jog 0]}] \
         [expr {$vcm_x + 32}] $track_y
     set vr_x [lindex $x 2]
     bias_res_via1 $vr_x [expr {$array_y - $via_y}]
-    bias_res_paint metal2 [expr {$vr_x - 32}] [expr {$array_y + [lindex $jog 0]}] \
+    wiring_paint metal2 [expr {$vr_x - 32}] [expr {$array_y + [lindex $jog 0]}] \
         [expr {$vr_x + 32}] [expr {$array_y - $via_y}]
 
     # Take vss from the right dummy's tie to the bottom edge
     set vss_x [expr {$right_ring - 34}]
     bias_res_via1 $vss_x [expr {$array_y - $via_y}]
-    bias_res_paint metal2 [expr {$vss_x - 40}] [expr {$array_y + $bottom}] \
+    wiring_paint metal2 [expr {$vss_x - 40}] [expr {$array_y + $bottom}] \
         [expr {$vss_x + 40}] [expr {$array_y - $via_y + 32}]
 
     # Fan the left pins out to a 1.5 um pitch
@@ -164,8 +161,8 @@ proc draw_bias_res {} {
         vcm $vcm_x \
         vr [expr {$vcm_x + 300}]]
     set jog_y1 [expr {$array_y + [lindex $jog 0]}]
-    bias_res_paint metal2 [expr {[dict get $pin_x icm] - 40}] $jog_y1 [expr {$icm_x + 32}] $pin_y2
-    bias_res_paint metal2 [expr {$vr_x - 32}] $jog_y1 [expr {[dict get $pin_x vr] + 40}] $pin_y2
+    wiring_paint metal2 [expr {[dict get $pin_x icm] - 40}] $jog_y1 [expr {$icm_x + 32}] $pin_y2
+    wiring_paint metal2 [expr {$vr_x - 32}] $jog_y1 [expr {[dict get $pin_x vr] + 40}] $pin_y2
 
     # Paint and return the pins
     set pins [dict create]
@@ -174,7 +171,7 @@ proc draw_bias_res {} {
     }
     dict set pins vss [list metal2 [expr {$vss_x - 40}] $pin_y1 [expr {$vss_x + 40}] $pin_y2]
     dict for {net pin} $pins {
-        bias_res_paint {*}$pin
+        wiring_paint {*}$pin
     }
     dict set pins bbox [list 0 0 [expr {2 * $well_x}] [expr {$array_y + [lindex $far 1]}]]
 

@@ -1,37 +1,6 @@
 # Bias servo amplifier transistors
 
-# Paint one rectangle
-proc servo_amp_paint {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Paint a contact with the metal it needs below and above
-proc servo_amp_contact {type x1 y1 x2 y2} {
-    set surround [dict get {
-        mcon {metal1 12}
-        via1 {metal1 6 metal2 6}
-        via2 {metal2 9 metal3 5}
-    } $type]
-    foreach {layer grow} $surround {
-        servo_amp_paint $layer [expr {$x1 - $grow}] [expr {$y1 - $grow}] \
-            [expr {$x2 + $grow}] [expr {$y2 + $grow}]
-    }
-    servo_amp_paint $type $x1 $y1 $x2 $y2
-}
-
-# Paint a minimum contact centred on x y
-proc servo_amp_via {type x y} {
-    set half [dict get {mcon 17 via1 26 via2 28} $type]
-    servo_amp_contact $type [expr {$x - $half}] [expr {$y - $half}] \
-        [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# Lift a metal1 point to metal3
-proc servo_amp_lift {x y} {
-    servo_amp_via via1 $x $y
-    servo_amp_via via2 $x $y
-}
+source [file join [file dirname [info script]] wiring.tcl]
 
 # Place a device by the centre of its channel
 proc servo_amp_place {device x y} {
@@ -43,10 +12,10 @@ proc servo_amp_place {device x y} {
 # Paint a vertical tap strip up to metal1, its contact 0.15 um short of each end
 proc servo_amp_tap {kind x1 y1 x2 y2} {
     lassign [dict get {n {nsd nsc} p {psd psc}} $kind] diffusion contact
-    servo_amp_paint $diffusion $x1 $y1 $x2 $y2
-    servo_amp_paint locali $x1 $y1 $x2 $y2
-    servo_amp_paint $contact $x1 [expr {$y1 + 30}] $x2 [expr {$y2 - 30}]
-    servo_amp_contact mcon $x1 [expr {$y1 + 30}] $x2 [expr {$y2 - 30}]
+    wiring_paint $diffusion $x1 $y1 $x2 $y2
+    wiring_paint locali $x1 $y1 $x2 $y2
+    wiring_paint $contact $x1 [expr {$y1 + 30}] $x2 [expr {$y2 - 30}]
+    wiring_contact mcon $x1 [expr {$y1 + 30}] $x2 [expr {$y2 - 30}]
 }
 
 # Tie a dummy's gate contact to its right pad and to the source strip on its left
@@ -54,8 +23,8 @@ proc servo_amp_dummy {centre half pads contact gate_half y} {
     lassign $pads left right
     set span [lsort -integer [list [expr {$y - $half}] [expr {$y + $half}] \
         [expr {$contact - 23}] [expr {$contact + 23}]]]
-    servo_amp_paint metal1 [expr {$centre + $gate_half}] [lindex $span 0] $right [lindex $span end]
-    servo_amp_paint metal1 $left [expr {$contact - 23}] [expr {$centre - $gate_half}] [expr {$contact + 23}]
+    wiring_paint metal1 [expr {$centre + $gate_half}] [lindex $span 0] $right [lindex $span end]
+    wiring_paint metal1 $left [expr {$contact - 23}] [expr {$centre - $gate_half}] [expr {$contact + 23}]
 }
 
 proc draw_servo_amp {} {
@@ -97,9 +66,9 @@ proc draw_servo_amp {} {
     }
 
     # Draw the well on bias with its tap under the source strip on the left
-    servo_amp_paint nwell 1954 0 $right_edge 2126
+    wiring_paint nwell 1954 0 $right_edge 2126
     servo_amp_tap n 1990 80 2024 2046
-    servo_amp_paint metal1 1970 40 [lindex $pair_pads 0] 2090
+    wiring_paint metal1 1970 40 [lindex $pair_pads 0] 2090
 
     # Tie the dummies to bias
     set contact_lower [expr {[lindex $pair_rows 0] - 164}]
@@ -112,39 +81,39 @@ proc draw_servo_amp {} {
     foreach role $pair_roles y $pair_rows {
         if {$role eq "dummy"} continue
         set x [dict get $tracks [expr {$role eq "A" ? "n3" : "n1"}]]
-        servo_amp_paint metal1 [expr {$x - 32}] [expr {$y - 32}] [lindex $pair_pads 1] [expr {$y + 32}]
-        servo_amp_via via1 $x $y
+        wiring_paint metal1 [expr {$x - 32}] [expr {$y - 32}] [lindex $pair_pads 1] [expr {$y + 32}]
+        wiring_via via1 $x $y
     }
     set vref_x [dict get $tracks vref]
     set vref_low [expr {[lindex $pair_rows 1] - 164}]
     set vref_high [expr {[lindex $pair_rows 4] + 164}]
-    servo_amp_via via1 $vref_x $vref_low
-    servo_amp_via via1 $vref_x $vref_high
-    servo_amp_paint metal2 [expr {$vref_x - 40}] [expr {$vref_low - 32}] [expr {$vref_x + 40}] [expr {$vref_high + 32}]
+    wiring_via via1 $vref_x $vref_low
+    wiring_via via1 $vref_x $vref_high
+    wiring_paint metal2 [expr {$vref_x - 40}] [expr {$vref_low - 32}] [expr {$vref_x + 40}] [expr {$vref_high + 32}]
     set n3_x [dict get $tracks n3]
-    servo_amp_paint metal2 [expr {$n3_x - 40}] [expr {[lindex $pair_rows 1] - 32}] \
+    wiring_paint metal2 [expr {$n3_x - 40}] [expr {[lindex $pair_rows 1] - 32}] \
         [expr {$n3_x + 40}] [expr {[lindex $pair_rows 4] + 32}]
     set n1_x [dict get $tracks n1]
     set n1_top 2126
-    servo_amp_paint metal2 [expr {$n1_x - 40}] [expr {[lindex $pair_rows 2] - 32}] [expr {$n1_x + 40}] $n1_top
-    servo_amp_via via2 $n1_x [expr {$n1_top - 40}]
-    servo_amp_paint metal3 [expr {$n1_x - 40}] [expr {$n1_top - 160}] [expr {$n1_x + 40}] $n1_top
+    wiring_paint metal2 [expr {$n1_x - 40}] [expr {[lindex $pair_rows 2] - 32}] [expr {$n1_x + 40}] $n1_top
+    wiring_via via2 $n1_x [expr {$n1_top - 40}]
+    wiring_paint metal3 [expr {$n1_x - 40}] [expr {$n1_top - 160}] [expr {$n1_x + 40}] $n1_top
 
     # Take vref out to the right edge
-    servo_amp_via via2 $vref_x $vref_low
-    servo_amp_paint metal3 [expr {$vref_x - 33}] [expr {$vref_low - 40}] $right_edge [expr {$vref_low + 40}]
+    wiring_via via2 $vref_x $vref_low
+    wiring_paint metal3 [expr {$vref_x - 33}] [expr {$vref_low - 40}] $right_edge [expr {$vref_low + 40}]
 
     # Take the B gates (inp) out to the left edge
     set inp_y [expr {[lindex $pair_rows 2] + 164}]
     set inp_x 2400
-    servo_amp_lift $inp_x $inp_y
-    servo_amp_paint metal3 0 [expr {$inp_y - 40}] [expr {$inp_x + 33}] [expr {$inp_y + 40}]
+    wiring_lift $inp_x $inp_y
+    wiring_paint metal3 0 [expr {$inp_y - 40}] [expr {$inp_x + 33}] [expr {$inp_y + 40}]
 
     # Lift the source strip for the bias pin
     set bias_x 2034
     set bias_y [lindex $pair_rows 0]
-    servo_amp_lift $bias_x $bias_y
-    servo_amp_paint metal3 [expr {$bias_x - 40}] [expr {$bias_y - 40}] [expr {$bias_x + 40}] [expr {$bias_y + 120}]
+    wiring_lift $bias_x $bias_y
+    wiring_paint metal3 [expr {$bias_x - 40}] [expr {$bias_y - 40}] [expr {$bias_x + 40}] [expr {$bias_y + 120}]
 
     puts "servo_amp: placing the load and M6"
 
@@ -162,7 +131,7 @@ proc draw_servo_amp {} {
 
     # Tap the substrate under the vss strip on the left
     servo_amp_tap p 40 660 74 2060
-    servo_amp_paint metal1 20 600 [lindex $load_pads 0] 2160
+    wiring_paint metal1 20 600 [lindex $load_pads 0] 2160
 
     # Tie the dummies to vss
     servo_amp_dummy $load_x 84 $load_pads [expr {[lindex $load_rows 0] - 139}] 796 [lindex $load_rows 0]
@@ -171,32 +140,32 @@ proc draw_servo_amp {} {
     # Tie M3's drain to the shared gate contact, and take n3 over to its track
     set m3_y [lindex $load_rows 1]
     set load_gate_y [expr {$m3_y + 139}]
-    servo_amp_paint metal1 [expr {$load_x + 796}] [expr {$m3_y - 84}] [lindex $load_pads 1] [expr {$load_gate_y + 23}]
+    wiring_paint metal1 [expr {$load_x + 796}] [expr {$m3_y - 84}] [lindex $load_pads 1] [expr {$load_gate_y + 23}]
     set n3_lift 1600
-    servo_amp_lift $n3_lift $load_gate_y
-    servo_amp_via via2 $n3_x $load_gate_y
-    servo_amp_paint metal3 [expr {$n3_lift - 33}] [expr {$load_gate_y - 40}] [expr {$n3_x + 33}] [expr {$load_gate_y + 40}]
+    wiring_lift $n3_lift $load_gate_y
+    wiring_via via2 $n3_x $load_gate_y
+    wiring_paint metal3 [expr {$n3_lift - 33}] [expr {$load_gate_y - 40}] [expr {$n3_x + 33}] [expr {$load_gate_y + 40}]
 
     # Take M4's drain (n1) over to its track and down to M6's gate
     set m4_y [expr {[lindex $load_rows 2] + 22}]
     set m4_drain [expr {$load_x + 829}]
     set n1_drop 1910
     set second_gate_y [expr {$second_y - 97}]
-    servo_amp_lift $m4_drain $m4_y
-    servo_amp_via via2 $n1_x $m4_y
-    servo_amp_paint metal3 [expr {$m4_drain - 33}] [expr {$m4_y - 40}] [expr {$n1_x + 33}] [expr {$m4_y + 40}]
-    servo_amp_paint metal2 [expr {$m4_drain - 37}] [expr {$m4_y - 37}] [expr {$n1_drop + 30}] [expr {$m4_y + 37}]
-    servo_amp_paint metal2 [expr {$n1_drop - 30}] [expr {$second_gate_y - 32}] [expr {$n1_drop + 30}] [expr {$m4_y + 37}]
-    servo_amp_paint metal1 [expr {$second_x + 396}] [expr {$second_gate_y - 23}] [expr {$n1_drop + 22}] [expr {$second_gate_y + 23}]
-    servo_amp_via via1 $n1_drop $second_gate_y
+    wiring_lift $m4_drain $m4_y
+    wiring_via via2 $n1_x $m4_y
+    wiring_paint metal3 [expr {$m4_drain - 33}] [expr {$m4_y - 40}] [expr {$n1_x + 33}] [expr {$m4_y + 40}]
+    wiring_paint metal2 [expr {$m4_drain - 37}] [expr {$m4_y - 37}] [expr {$n1_drop + 30}] [expr {$m4_y + 37}]
+    wiring_paint metal2 [expr {$n1_drop - 30}] [expr {$second_gate_y - 32}] [expr {$n1_drop + 30}] [expr {$m4_y + 37}]
+    wiring_paint metal1 [expr {$second_x + 396}] [expr {$second_gate_y - 23}] [expr {$n1_drop + 22}] [expr {$second_gate_y + 23}]
+    wiring_via via1 $n1_drop $second_gate_y
 
     # Take M6's drain out to the left edge
     set out_x [expr {$second_x + 429}]
-    servo_amp_lift $out_x $second_y
-    servo_amp_paint metal3 0 [expr {$second_y - 40}] [expr {$out_x + 33}] [expr {$second_y + 40}]
+    wiring_lift $out_x $second_y
+    wiring_paint metal3 0 [expr {$second_y - 40}] [expr {$out_x + 33}] [expr {$second_y + 40}]
 
     # Lift the vss strip for its pin
-    servo_amp_via via1 84 2130
+    wiring_via via1 84 2130
 
     # Paint and return the pins
     set pins [dict create \
@@ -207,7 +176,7 @@ proc draw_servo_amp {} {
         out [list metal3 0 [expr {$second_y - 40}] 80 [expr {$second_y + 40}]] \
         n1 [list metal3 [expr {$n1_x - 40}] [expr {$n1_top - 80}] [expr {$n1_x + 40}] $n1_top]]
     dict for {name pin} $pins {
-        servo_amp_paint {*}$pin
+        wiring_paint {*}$pin
     }
     dict set pins bbox [list 0 0 $right_edge 2170]
 

@@ -1,47 +1,16 @@
 # Trim DAC block layout
 
-# Paint one rectangle
-proc trim_dac_paint {layer x1 y1 x2 y2} {
-    box values $x1 $y1 $x2 $y2
-    paint $layer
-}
-
-# Paint a contact with the metal it needs below and above
-proc trim_dac_contact {type x1 y1 x2 y2} {
-    set surround [dict get {
-        mcon {metal1 12}
-        via1 {metal1 6 metal2 6}
-        via2 {metal2 9 metal3 5}
-    } $type]
-    foreach {layer grow} $surround {
-        trim_dac_paint $layer [expr {$x1 - $grow}] [expr {$y1 - $grow}] \
-            [expr {$x2 + $grow}] [expr {$y2 + $grow}]
-    }
-    trim_dac_paint $type $x1 $y1 $x2 $y2
-}
-
-# Paint a minimum contact
-proc trim_dac_via {type x y} {
-    set half [dict get {mcon 17 via1 26 via2 28} $type]
-    trim_dac_contact $type [expr {$x - $half}] [expr {$y - $half}] \
-        [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# Stack via1 and via2 at one point
-proc trim_dac_stack {x y} {
-    trim_dac_via via1 $x $y
-    trim_dac_via via2 $x $y
-}
+source [file join [file dirname [info script]] wiring.tcl]
 
 # Paint a vertical wire
 proc trim_dac_column {layer x y1 y2 half} {
-    trim_dac_paint $layer [expr {$x - $half}] [expr {min($y1, $y2)}] \
+    wiring_paint $layer [expr {$x - $half}] [expr {min($y1, $y2)}] \
         [expr {$x + $half}] [expr {max($y1, $y2)}]
 }
 
 # Paint a horizontal wire
 proc trim_dac_bus {layer x1 x2 y half} {
-    trim_dac_paint $layer [expr {min($x1, $x2)}] [expr {$y - $half}] \
+    wiring_paint $layer [expr {min($x1, $x2)}] [expr {$y - $half}] \
         [expr {max($x1, $x2)}] [expr {$y + $half}]
 }
 
@@ -64,25 +33,25 @@ proc trim_dac_ring {x1 y1 x2 y2} {
         set right [expr {$bx + 17}]
         set bottom [expr {$ay - 17}]
         set top [expr {$by + 17}]
-        trim_dac_paint locali $left $bottom $right $top
+        wiring_paint locali $left $bottom $right $top
         if {$vertical} {
-            trim_dac_paint psubdiffcont $left [expr {$bottom + 60}] $right [expr {$top - 60}]
+            wiring_paint psubdiffcont $left [expr {$bottom + 60}] $right [expr {$top - 60}]
         } else {
-            trim_dac_paint psubdiffcont [expr {$left + 60}] $bottom [expr {$right - 60}] $top
+            wiring_paint psubdiffcont [expr {$left + 60}] $bottom [expr {$right - 60}] $top
         }
-        trim_dac_paint psubdiff $left $bottom $right $top
+        wiring_paint psubdiff $left $bottom $right $top
         if {$vertical} {
-            trim_dac_paint mcon $left [expr {$bottom + 60}] $right [expr {$top - 60}]
+            wiring_paint mcon $left [expr {$bottom + 60}] $right [expr {$top - 60}]
         } else {
-            trim_dac_paint mcon [expr {$left + 60}] $bottom [expr {$right - 60}] $top
+            wiring_paint mcon [expr {$left + 60}] $bottom [expr {$right - 60}] $top
         }
-        trim_dac_paint metal1 [expr {$ax - 30}] [expr {$ay - 30}] [expr {$bx + 30}] [expr {$by + 30}]
+        wiring_paint metal1 [expr {$ax - 30}] [expr {$ay - 30}] [expr {$bx + 30}] [expr {$by + 30}]
     }
 }
 
 # Tap a guard ring with metal1 at one point
 proc trim_dac_tap {x y} {
-    trim_dac_contact mcon [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
+    wiring_contact mcon [expr {$x - 17}] [expr {$y - 17}] [expr {$x + 17}] [expr {$y + 17}]
 }
 
 # Return the unit map, bottom row first. A is always on, I is the input diode, 0 to 3 are
@@ -189,15 +158,15 @@ proc draw_trim_dac {} {
         trim_dac_place $row_end [expr {$x4 + 129}] $y
 
         # Tie the end dummies and end sources to the ring
-        trim_dac_paint metal1 $ring_left [expr {$y - 73}] [expr {$x0 + 23}] [expr {$y + 11}]
-        trim_dac_paint metal1 $ring_left [expr {$y - 73}] [expr {$x0 - 33}] [expr {$y + 89}]
-        trim_dac_paint metal1 [expr {$x4 - 23}] [expr {$y - 73}] $ring_right [expr {$y + 11}]
-        trim_dac_paint metal1 [expr {$x4 + 33}] [expr {$y - 73}] $ring_right [expr {$y + 89}]
+        wiring_paint metal1 $ring_left [expr {$y - 73}] [expr {$x0 + 23}] [expr {$y + 11}]
+        wiring_paint metal1 $ring_left [expr {$y - 73}] [expr {$x0 - 33}] [expr {$y + 89}]
+        wiring_paint metal1 [expr {$x4 - 23}] [expr {$y - 73}] $ring_right [expr {$y + 11}]
+        wiring_paint metal1 [expr {$x4 + 33}] [expr {$y - 73}] $ring_right [expr {$y + 89}]
     }
 
     # Cover the dummy rows with metal1 out to the ring
-    trim_dac_paint metal1 $ring_left $ring_bottom $ring_right [expr {$row0 - $row_pitch + 89}]
-    trim_dac_paint metal1 $ring_left [expr {$row0 + 14 * $row_pitch - 73}] $ring_right $ring_top
+    wiring_paint metal1 $ring_left $ring_bottom $ring_right [expr {$row0 - $row_pitch + 89}]
+    wiring_paint metal1 $ring_left [expr {$row0 + 14 * $row_pitch - 73}] $ring_right $ring_top
     trim_dac_ring $ring_left $ring_bottom $ring_right $ring_top
 
     # Wire each unit: gate up to its strap, drain and source along metal2 to theirs
@@ -208,25 +177,25 @@ proc draw_trim_dac {} {
         set pad_y [expr {$y - 31}]
         foreach column {0 1 2 3} kind [split [lindex $rows $row] ""] {
             set gate_x [dict get $strap $column [dict get $gate_net $kind]]
-            trim_dac_stack $gate_x [expr {$y + 66}]
+            wiring_lift $gate_x [expr {$y + 66}]
             set net [dict get $drain_net $kind]
             if {$net ne ""} {
                 set from [dict get $drain_strip $column]
                 set to [dict get $strap $column $net]
-                trim_dac_via via1 $from $pad_y
+                wiring_via via1 $from $pad_y
                 trim_dac_bus metal2 $from $to $pad_y 32
-                trim_dac_via via2 $to $pad_y
+                wiring_via via2 $to $pad_y
             }
             set from [dict get $source_strip $column]
             set to [dict get $strap $column vss]
-            trim_dac_via via1 $from $pad_y
+            wiring_via via1 $from $pad_y
             trim_dac_bus metal2 $from $to $pad_y 32
-            trim_dac_via via2 $to $pad_y
+            wiring_via via2 $to $pad_y
 
             # Tie the spare's far strip to its gate, and fill between its two vias on the strap
             if {$kind eq "X"} {
-                trim_dac_paint metal1 [expr {$x3 - 147}] [expr {$y - 73}] [expr {$x3 - 91}] [expr {$y + 89}]
-                trim_dac_paint metal2 [expr {$gate_x - 37}] [expr {$y - 68}] [expr {$gate_x + 37}] [expr {$y + 103}]
+                wiring_paint metal1 [expr {$x3 - 147}] [expr {$y - 73}] [expr {$x3 - 91}] [expr {$y + 89}]
+                wiring_paint metal2 [expr {$gate_x - 37}] [expr {$y - 68}] [expr {$gate_x + 37}] [expr {$y + 103}]
             }
         }
     }
@@ -237,11 +206,11 @@ proc draw_trim_dac {} {
         dict for {net x} $nets {
             if {$net eq "vss"} {
                 trim_dac_column metal3 $x $ring_bottom $strap_top 35
-                trim_dac_stack $x $ring_bottom
+                wiring_lift $x $ring_bottom
             } else {
                 set y [dict get $bus_y $net]
                 trim_dac_column metal3 $x [expr {$y - 37}] $strap_top 35
-                trim_dac_via via2 $x $y
+                wiring_via via2 $x $y
             }
         }
     }
@@ -265,51 +234,51 @@ proc draw_trim_dac {} {
         # Join the trim gates and drop them to the pin
         set pin_x [expr {$n1 + 300}]
         lappend trim_x $pin_x
-        trim_dac_paint metal1 [expr {$n1 - 46}] [expr {$y - 135}] [expr {$p - 33}] [expr {$y - 80}]
-        trim_dac_via via1 $pin_x [expr {$y - 112}]
-        trim_dac_paint metal2 [expr {$pin_x - 40}] 0 [expr {$pin_x + 40}] [expr {$y - 80}]
+        wiring_paint metal1 [expr {$n1 - 46}] [expr {$y - 135}] [expr {$p - 33}] [expr {$y - 80}]
+        wiring_via via1 $pin_x [expr {$y - 112}]
+        wiring_paint metal2 [expr {$pin_x - 40}] 0 [expr {$pin_x + 40}] [expr {$y - 80}]
 
         # Join tn: XIN and XIP drains on metal1, the other gates over metal2.
         # The via on the XBN and XPD gates sits below their contacts, because level with
         # them its pad would come within 0.14 um of the vss strip above (met1.2).
-        trim_dac_paint metal1 [expr {$n1 + 56}] $y [expr {$p - 135}] [expr {$y + 62}]
-        trim_dac_via via1 [expr {$p - 158}] [expr {$y + 31}]
-        trim_dac_via via1 [expr {$p + 79}] [expr {$y - 112}]
-        trim_dac_paint metal1 [expr {$n3 - 204}] [expr {$y - 89}] [expr {$n3 + 46}] [expr {$y - 43}]
-        trim_dac_via via1 [expr {$n3 - 79}] [expr {$y - 100}]
-        trim_dac_paint metal2 [expr {$p - 190}] [expr {$y - 144}] [expr {$n3 - 47}] [expr {$y - 80}]
-        trim_dac_paint metal2 [expr {$p - 190}] [expr {$y - 144}] [expr {$p - 126}] [expr {$y + 63}]
-        trim_dac_paint metal2 [expr {$n3 - 111}] [expr {$y - 144}] [expr {$n3 - 47}] [expr {$y - 68}]
+        wiring_paint metal1 [expr {$n1 + 56}] $y [expr {$p - 135}] [expr {$y + 62}]
+        wiring_via via1 [expr {$p - 158}] [expr {$y + 31}]
+        wiring_via via1 [expr {$p + 79}] [expr {$y - 112}]
+        wiring_paint metal1 [expr {$n3 - 204}] [expr {$y - 89}] [expr {$n3 + 46}] [expr {$y - 43}]
+        wiring_via via1 [expr {$n3 - 79}] [expr {$y - 100}]
+        wiring_paint metal2 [expr {$p - 190}] [expr {$y - 144}] [expr {$n3 - 47}] [expr {$y - 80}]
+        wiring_paint metal2 [expr {$p - 190}] [expr {$y - 144}] [expr {$p - 126}] [expr {$y + 63}]
+        wiring_paint metal2 [expr {$n3 - 111}] [expr {$y - 144}] [expr {$n3 - 47}] [expr {$y - 68}]
 
         # Join t: XBP and XBN drains, then over the top to the XSW gate
         set t_x [expr {$p + 347}]
-        trim_dac_paint metal1 [expr {$p + 135}] $y [expr {$n3 - 214}] [expr {$y + 62}]
-        trim_dac_via via1 $t_x [expr {$y + 31}]
-        trim_dac_via via1 [expr {$n3 + 158}] [expr {$y - 66}]
-        trim_dac_paint metal2 [expr {$t_x - 32}] [expr {$y - 1}] [expr {$t_x + 32}] [expr {$y + 172}]
-        trim_dac_paint metal2 [expr {$t_x - 32}] [expr {$y + 108}] [expr {$n3 + 190}] [expr {$y + 172}]
-        trim_dac_paint metal2 [expr {$n3 + 126}] [expr {$y - 98}] [expr {$n3 + 190}] [expr {$y + 172}]
+        wiring_paint metal1 [expr {$p + 135}] $y [expr {$n3 - 214}] [expr {$y + 62}]
+        wiring_via via1 $t_x [expr {$y + 31}]
+        wiring_via via1 [expr {$n3 + 158}] [expr {$y - 66}]
+        wiring_paint metal2 [expr {$t_x - 32}] [expr {$y - 1}] [expr {$t_x + 32}] [expr {$y + 172}]
+        wiring_paint metal2 [expr {$t_x - 32}] [expr {$y + 108}] [expr {$n3 + 190}] [expr {$y + 172}]
+        wiring_paint metal2 [expr {$n3 + 126}] [expr {$y - 98}] [expr {$n3 + 190}] [expr {$y + 172}]
 
         # Tie the pfet sources and well ring to the vdd strap
-        trim_dac_paint metal1 [expr {$p - 23}] [expr {$y + 100}] [expr {$p + 23}] [expr {$y + 215}]
+        wiring_paint metal1 [expr {$p - 23}] [expr {$y + 100}] [expr {$p + 23}] [expr {$y + 215}]
         trim_dac_tap $p [expr {$y + 215}]
         trim_dac_tap [expr {$p + 200}] [expr {$y - 215}]
-        trim_dac_via via1 [expr {$p + 200}] [expr {$y - 215}]
+        wiring_via via1 [expr {$p + 200}] [expr {$y - 215}]
         trim_dac_column metal2 [expr {$p + 200}] $vdd_y [expr {$y - 215}] 32
-        trim_dac_via via2 [expr {$p + 200}] $vdd_y
+        wiring_via via2 [expr {$p + 200}] $vdd_y
 
         # Tie the nfet sources and rings to the vss strap
-        trim_dac_paint metal1 [expr {$n1 - 193}] $y [expr {$n1 - 56}] [expr {$y + 62}]
+        wiring_paint metal1 [expr {$n1 - 193}] $y [expr {$n1 - 56}] [expr {$y + 62}]
         trim_dac_tap [expr {$n1 - 193}] [expr {$y + 31}]
-        trim_dac_via via1 [expr {$n1 - 193}] [expr {$y + 31}]
+        wiring_via via1 [expr {$n1 - 193}] [expr {$y + 31}]
         trim_dac_column metal2 [expr {$n1 - 193}] $vss_y [expr {$y + 31}] 32
-        trim_dac_via via2 [expr {$n1 - 193}] $vss_y
-        trim_dac_paint metal1 [expr {$n3 - 102}] [expr {$y + 60}] [expr {$n3 - 56}] [expr {$y + 168}]
+        wiring_via via2 [expr {$n1 - 193}] $vss_y
+        wiring_paint metal1 [expr {$n3 - 102}] [expr {$y + 60}] [expr {$n3 - 56}] [expr {$y + 168}]
         trim_dac_tap [expr {$n3 - 79}] [expr {$y + 168}]
         trim_dac_tap [expr {$n3 + 200}] [expr {$y - 168}]
-        trim_dac_via via1 [expr {$n3 + 200}] [expr {$y - 168}]
+        wiring_via via1 [expr {$n3 + 200}] [expr {$y - 168}]
         trim_dac_column metal2 [expr {$n3 + 200}] $vss_y [expr {$y - 168}] 32
-        trim_dac_via via2 [expr {$n3 + 200}] $vss_y
+        wiring_via via2 [expr {$n3 + 200}] $vss_y
 
         # Collect the g and iin risers
         dict lappend risers g$bit [list [expr {$n3 + 79}] [expr {$y + 40}] 30]
@@ -326,32 +295,32 @@ proc draw_trim_dac {} {
     trim_dac_place $cascode_in $in_x $y 270
 
     # Join the XCO gates and xout strips, and take iout up to the top edge
-    trim_dac_paint metal1 [expr {$out_x - 847}] [expr {$y - 33}] [expr {$out_x - 801}] [expr {$y + 33}]
+    wiring_paint metal1 [expr {$out_x - 847}] [expr {$y - 33}] [expr {$out_x - 801}] [expr {$y + 33}]
     dict lappend risers iin [list [expr {$out_x - 824}] [expr {$y + 100}] 23]
     dict lappend risers xout [list [expr {$out_x + 200}] [expr {$y + 135}] 30]
     foreach side {-1 1} {
-        trim_dac_via via1 [expr {$out_x + 500}] [expr {$y + 158 * $side}]
+        wiring_via via1 [expr {$out_x + 500}] [expr {$y + 158 * $side}]
     }
     trim_dac_column metal2 [expr {$out_x + 500}] [expr {$y - 190}] [expr {$y + 190}] 32
     set iout_x [expr {$out_x + 790}]
-    trim_dac_stack $iout_x $y
+    wiring_lift $iout_x $y
     trim_dac_column metal3 $iout_x [expr {$y - 40}] $block_top 50
 
     # Tie the XCI drain to its gate, and take xin up on metal3
-    trim_dac_paint metal1 [expr {$in_x - 847}] [expr {$y + 33}] [expr {$in_x - 760}] [expr {$y + 102}]
+    wiring_paint metal1 [expr {$in_x - 847}] [expr {$y + 33}] [expr {$in_x - 760}] [expr {$y + 102}]
     dict lappend risers iin [list [expr {$in_x - 824}] [expr {$y + 33}] 23]
     set xin_x [expr {$in_x + 700}]
-    trim_dac_stack $xin_x [expr {$y - 79}]
+    wiring_lift $xin_x [expr {$y - 79}]
     trim_dac_column metal3 $xin_x [expr {$y - 114}] [expr {[dict get $bus_y xin] + 37}] 35
-    trim_dac_via via2 $xin_x [dict get $bus_y xin]
+    wiring_via via2 $xin_x [dict get $bus_y xin]
 
     # Tie the cascode rings to vss
     trim_dac_tap [expr {$in_x - 926}] $y
-    trim_dac_via via1 [expr {$in_x - 926}] $y
+    wiring_via via1 [expr {$in_x - 926}] $y
     trim_dac_column metal2 [expr {$in_x - 926}] $vss_y $y 32
-    trim_dac_via via2 [expr {$in_x - 926}] $vss_y
+    wiring_via via2 [expr {$in_x - 926}] $vss_y
     trim_dac_tap $ring_right $y
-    trim_dac_via via1 $ring_right $y
+    wiring_via via1 $ring_right $y
 
     puts "trim_dac: drawing the buses and supplies"
 
@@ -361,7 +330,7 @@ proc draw_trim_dac {} {
         foreach riser $list {
             lassign $riser x y1 half
             trim_dac_column metal1 $x $y1 [expr {$bus + 32}] $half
-            trim_dac_via via1 $x $bus
+            wiring_via via1 $x $bus
         }
     }
 
@@ -390,14 +359,14 @@ proc draw_trim_dac {} {
 
     # Drop the array ring to the vss strap at both sides
     foreach x [list $ring_left $ring_right] {
-        trim_dac_via via1 $x $ring_bottom
+        wiring_via via1 $x $ring_bottom
         trim_dac_column metal2 $x $vss_y $ring_bottom 32
-        trim_dac_via via2 $x $vss_y
+        wiring_via via2 $x $vss_y
     }
 
     # Paint the supply straps along the bottom edge
-    trim_dac_paint metal3 0 [expr {$vdd_y - 80}] $block_right [expr {$vdd_y + 80}]
-    trim_dac_paint metal3 0 [expr {$vss_y - 80}] $block_right [expr {$vss_y + 80}]
+    wiring_paint metal3 0 [expr {$vdd_y - 80}] $block_right [expr {$vdd_y + 80}]
+    wiring_paint metal3 0 [expr {$vss_y - 80}] $block_right [expr {$vss_y + 80}]
 
     # Return the pins
     set pins [dict create \

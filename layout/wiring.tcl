@@ -1,4 +1,4 @@
-# Wiring procs shared by the bias block and the macro
+# Wiring procs shared by the core, the bias block and the macro
 
 # Paint one rectangle, internal units
 proc wiring_paint {layer x1 y1 x2 y2} {
@@ -11,6 +11,34 @@ proc wiring_run {layer width x1 y1 x2 y2} {
     set half [expr {$width / 2}]
     wiring_paint $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
         [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+}
+
+# Paint a contact with the metal it needs below and above.
+# The surround is grown on every side, which also meets the kit's one-direction rules.
+proc wiring_contact {type x1 y1 x2 y2} {
+    set surround [dict get {
+        mcon {metal1 12}
+        via1 {metal1 6 metal2 6}
+        via2 {metal2 9 metal3 5}
+    } $type]
+    foreach {layer grow} $surround {
+        wiring_paint $layer [expr {$x1 - $grow}] [expr {$y1 - $grow}] \
+            [expr {$x2 + $grow}] [expr {$y2 + $grow}]
+    }
+    wiring_paint $type $x1 $y1 $x2 $y2
+}
+
+# Paint a minimum contact centred on x y
+proc wiring_via {type x y} {
+    set half [dict get {mcon 17 via1 26 via2 28} $type]
+    wiring_contact $type [expr {$x - $half}] [expr {$y - $half}] \
+        [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# Lift a metal1 point to metal3 with minimum contacts
+proc wiring_lift {x y} {
+    wiring_via via1 $x $y
+    wiring_via via2 $x $y
 }
 
 # Drop contacts centred on x y from one metal to another, with a pad on every layer between.
