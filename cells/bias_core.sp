@@ -1,5 +1,5 @@
 * Bias core with pass device, resistor and mirrors
-.subckt bias_core vdd vss gate vr bias idac icm
+.subckt bias_core vdd vss gate vr bias idac icm en en_n
 
 * Every mirror device is one 0.1 uA unit, L=4 for Early voltage and narrow to keep the
 * gate node fast, because its pole is the second pole of the servo loop.
@@ -37,6 +37,9 @@ XMC5 icm gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.5
 * servo tail, 0.1 uA
 XMT1 bias gate vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
+* power-down: the mirror gate to VDD while EN is low, so every leg above is off
+XPU gate en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small, it only fights leakage and adds little to the servo's second pole
+
 * bias resistor, 5 units of 100 kOhm matched to cm_bias
 XR1 vr r1 vss sky130_fd_pr__res_high_po w=0.35 l=100
 XR2 r1 r2 vss sky130_fd_pr__res_high_po w=0.35 l=100
@@ -63,5 +66,6 @@ XSU12 run kill vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd
 XSU13 run kill vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XS1 s1 run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ trickle stack, about 0.1 uA while run is low
 XS2 s2 run s1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XS3 bias run s2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS3 s3 run s2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS0 bias en_n s3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ opens the trickle while EN is low, short beside the 48 um stack
 .ends bias_core

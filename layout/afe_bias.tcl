@@ -4,7 +4,7 @@
 # Coordinates are internal units of 5 nm.
 
 source layout/wiring.tcl
-foreach block {bias_gen trim_dac bias_res bias_mim} {
+foreach block {bias_gen trim_dac bias_res bias_mim mode_buf} {
     source layout/$block.tcl
 }
 
@@ -15,16 +15,20 @@ proc draw_afe_bias {} {
     set dac [draw_trim_dac]
     set res [draw_bias_res]
     set mim [draw_bias_mim]
+    set mode [draw_mode_buf]
 
     # Floorplan: DAC along the bottom, the bias generator above its left end, the MIM
     # block over the generator and the resistor array at the right. Supplies run up the
     # right edge, the analog nets in a channel between the DAC and the generator.
+    # The mode block abuts the generator's right edge, sharing its vdd strip and ground pin.
     set dac_x 0
     set dac_y 0
     set gen_x 0
     set gen_y 6700
     set mim_x 0
     set mim_y 11500
+    set mode_x [expr {$gen_x + [lindex [dict get $gen bbox] 2]}]
+    set mode_y $gen_y
     set res_x 11600
     set res_y 10000
     set right 14900
@@ -34,6 +38,7 @@ proc draw_afe_bias {} {
     wiring_place afe_bias bias_gen_block xgen $gen_x $gen_y
     wiring_place afe_bias mim_block xmim $mim_x $mim_y
     wiring_place afe_bias res_block xres $res_x $res_y
+    wiring_place afe_bias mode_block xmode $mode_x $mode_y
     load afe_bias
     select top cell
     edit
@@ -42,8 +47,11 @@ proc draw_afe_bias {} {
     foreach name {vdd vss iin iout trim0 trim1 trim2 trim3} {
         set dac_pin($name) [wiring_pin $dac $name $dac_x $dac_y]
     }
-    foreach name {vdd vss vref vr servo_out pass_gate idac icm n1} {
+    foreach name {vdd vss vref vr servo_out pass_gate idac icm n1 bias gate_side n1_side} {
         set gen_pin($name) [wiring_pin $gen $name $gen_x $gen_y]
+    }
+    foreach name {bias gate n1 en settle settle_gate cancel_gate} {
+        set mode_pin($name) [wiring_pin $mode $name $mode_x $mode_y]
     }
     foreach name {vr icm vcm vss} {
         set res_pin($name) [wiring_pin $res $name $res_x $res_y]
@@ -121,6 +129,42 @@ proc draw_afe_bias {} {
     wiring_run metal4 100 $vdd_x [expr {($y1 + $y2) / 2}] $vdd_x $gen_vdd_y
     wiring_stack $vdd_x $gen_vdd_y metal2 metal4
 
+    # bias and n1 from the generator's right edge over the mode block on metal3, and the
+    # mirror gate on metal4, each then down into its EN device
+    foreach {net side} {bias bias n1 n1_side} {
+        lassign [wiring_centre $gen_pin($side)] from_x y
+        lassign $mode_pin($net) layer x1 y1 x2 y2
+        wiring_paint metal3 $from_x [expr {$y - 40}] $x2 [expr {$y + 40}]
+        wiring_paint metal3 $x1 $y1 $x2 [expr {$y + 40}]
+    }
+    lassign [wiring_centre $gen_pin(gate_side)] from_x gate_y
+    lassign $mode_pin(gate) layer x1 y1 x2 y2
+    set gate_x [expr {($x1 + $x2) / 2}]
+    wiring_paint metal4 $from_x [expr {$gate_y - 40}] $gate_x [expr {$gate_y + 40}]
+    wiring_stack $gate_x $gate_y metal3 metal4
+    wiring_paint metal3 $x1 $y1 $x2 $gate_y
+
+    # settle_gate and cancel_gate over the generator on metal4 to the west edge, facing the core
+    set mode_out_x 250
+    foreach net {settle_gate cancel_gate} {
+        lassign [wiring_centre $mode_pin($net)] x y
+        wiring_paint metal4 $mode_out_x [expr {$y - 40}] $x [expr {$y + 40}]
+        wiring_stack $mode_out_x $y metal3 metal4
+        wiring_paint metal3 0 [expr {$y - 40}] $mode_out_x [expr {$y + 40}]
+        set mode_out_y($net) $y
+    }
+
+    # en and settle down through the DAC's free column on metal4 to the south edge,
+    # beside the trim pins, dropping to metal2 above the supply straps
+    set mode_in_y 540
+    foreach net {en settle} {
+        lassign [wiring_centre $mode_pin($net)] x
+        wiring_paint metal4 [expr {$x - 40}] $mode_in_y [expr {$x + 40}] $mode_y
+        wiring_stack $x $mode_in_y metal2 metal4
+        wiring_paint metal2 [expr {$x - 40}] 0 [expr {$x + 40}] $mode_in_y
+        set mode_in_x($net) $x
+    }
+
     # iout up beside the resistor array on metal3, then left to the block's edge on metal4
     lassign [wiring_centre $dac_pin(iout)] iout_x
     lassign $dac_pin(iout) layer x1 y1 x2 y2
@@ -148,6 +192,14 @@ proc draw_afe_bias {} {
     }
     dict set ports servo_out [wiring_label servo_out $gen_pin(servo_out) port]
     dict set ports pass_gate [wiring_label pass_gate $gen_pin(pass_gate) port]
+    foreach net {en settle} {
+        set x $mode_in_x($net)
+        dict set ports $net [wiring_label $net [list metal2 [expr {$x - 40}] 0 [expr {$x + 40}] 80] port]
+    }
+    foreach net {settle_gate cancel_gate} {
+        set y $mode_out_y($net)
+        dict set ports $net [wiring_label $net [list metal3 0 [expr {$y - 40}] 80 [expr {$y + 40}]] port]
+    }
 
     # Nets that benches seed or probe, by name only
     lassign [wiring_centre $gen_pin(vr)] vr_x

@@ -13,8 +13,9 @@ if {[catch {
     set bias [draw_afe_bias]
 
     # Floorplan: the core with its array on the west side, the bias block beside the
-    # op-amp to the east, a 6 um gap between them for VDDA, ibias and VREF, and a
-    # channel along the south edge for VCM and OUT. A substrate ring runs around both.
+    # op-amp to the east, a 6 um gap between them for VDDA, ibias, VREF, EN and the
+    # switch gates, and a channel along the south edge for VCM, OUT and EN. A substrate
+    # ring runs around both.
     # Runs that reach an edge stop half their width short of it, so that the pins end on
     # the macro's outline and nothing lies outside it.
     set core_x 1200
@@ -32,10 +33,12 @@ if {[catch {
     edit
     snap internal
 
-    foreach name {vdda vss in_p in_n vcm ibias out fb mid_p mid_n} {
+    foreach name {vdda vss in_p in_n vcm ibias out fb mid_p mid_n
+            en settle_gate cancel_gate} {
         set core_pin($name) [wiring_pin $core $name $core_x $core_y]
     }
-    foreach name {vdd vss vref iout vcm trim0 trim1 trim2 trim3 servo_out pass_gate} {
+    foreach name {vdd vss vref iout vcm trim0 trim1 trim2 trim3 servo_out pass_gate
+            en settle settle_gate cancel_gate} {
         set bias_pin($name) [wiring_pin $bias $name $bias_x $bias_y]
     }
 
@@ -133,6 +136,40 @@ if {[catch {
         set trim_rect($name) [list metal2 $x1 0 $x2 100]
     }
 
+    # Join the switch gates across the gap, rising on metal2 east of the substrate strip.
+    # Both leave the bias block on metal3 below the servo join and VREF. The cancel_gate
+    # riser sits east of the settle_gate one so that the two do not cross.
+    set gate_x [dict create settle_gate 60980 cancel_gate 61120]
+    foreach name {settle_gate cancel_gate} {
+        set x [dict get $gate_x $name]
+        lassign [wiring_centre $bias_pin($name)] from_x from_y
+        lassign [wiring_centre $core_pin($name)] to_x to_y
+        wiring_run metal3 80 $x $from_y $from_x $from_y
+        wiring_stack $x $from_y metal2 metal3
+        wiring_run metal2 80 $x $from_y $x $to_y
+        wiring_run metal2 80 $x $to_y $to_x $to_y
+    }
+
+    # Take SETTLE straight down to the south edge, as the trim pins are
+    lassign $bias_pin(settle) layer x1 y1 x2 y2
+    wiring_paint metal2 $x1 0 $x2 $y2
+    set settle_rect [list metal2 $x1 0 $x2 100]
+
+    # Take EN down to the south edge, then west on metal1 under the trim and SETTLE pins
+    # and up the gap, east of the switch gates, to the core's pin
+    set en_run_y 1400
+    set en_up_x 61260
+    lassign $bias_pin(en) layer x1 y1 x2 y2
+    set en_x [expr {($x1 + $x2) / 2}]
+    wiring_paint metal2 $x1 0 $x2 $y2
+    set en_rect [list metal2 $x1 0 $x2 100]
+    wiring_stack $en_x $en_run_y metal1 metal2
+    wiring_run metal1 80 $en_up_x $en_run_y $en_x $en_run_y
+    wiring_stack $en_up_x $en_run_y metal1 metal2
+    lassign [wiring_centre $core_pin(en)] core_en_x core_en_y
+    wiring_run metal2 80 $en_up_x $en_run_y $en_up_x $core_en_y
+    wiring_run metal2 80 $en_up_x $core_en_y $core_en_x $core_en_y
+
     # The pseudo-resistors' middle nodes up the gap beside the array to the north edge.
     # Each pin is small and has the element's own metal2 on its inner side, so the
     # contacts sit 0.75 um out from it, on the side away from the element.
@@ -167,6 +204,8 @@ if {[catch {
     foreach name {trim0 trim1 trim2 trim3} {
         wiring_label [string toupper $name] $trim_rect($name) port
     }
+    wiring_label SETTLE $settle_rect port
+    wiring_label EN $en_rect port
     wiring_label MID_P [list metal4 [expr {$mid_p_up_x - 40}] $top [expr {$mid_p_up_x + 40}] $height] port
     wiring_label MID_N [list metal4 [expr {$mid_n_x - 40}] $top [expr {$mid_n_x + 40}] $height] port
 

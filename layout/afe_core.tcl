@@ -105,11 +105,11 @@ proc draw_afe_core {} {
     foreach name {inp inn fb vcm in_p in_n vss} {
         set cap_pin($name) [core_pin $caps $name $caps_x $caps_y]
     }
-    foreach name {a b m} {
+    foreach name {a b m settle_gate cancel_gate} {
         set res_n_pin($name) [core_pin $res $name $res_x $res_n_y]
         set res_p_pin($name) [core_pin $res $name $res_x $res_p_y flip]
     }
-    foreach name {inp inn out ibias vdd vss tail o1 mir} {
+    foreach name {inp inn out ibias en vdd vss tail o1 mir} {
         set amp_pin($name) [core_pin $amp $name $amp_x $amp_y]
     }
 
@@ -159,6 +159,34 @@ proc draw_afe_core {} {
     # Output down to its port beside fb
     wiring_run metal3 $width $out_x $out_y $out_x $port_y
 
+    # Route the switch gates. Each element's lines leave east on metal1, away from the
+    # inputs' corridor, and rise to metal4 on two spines west of the op-amp, which cross inp
+    # and inn once each. Below the pair the lines cross the bias row on metal4 and reach the
+    # east edge on metal2 between the vdd and out buses, more than 8 um (Magic's coupling
+    # halo) from the pair's gates.
+    set edge_x [expr {$right_x + 100}]
+    set spine_x [dict create settle_gate 37000 cancel_gate 37200]
+    set channel_y [dict create settle_gate 11590 cancel_gate 11760]
+    set drop_x [expr {$amp_x + 9400}]
+    foreach name {settle_gate cancel_gate} {
+        set x [dict get $spine_x $name]
+        set y [dict get $channel_y $name]
+        foreach pin [list $res_n_pin($name) $res_p_pin($name)] {
+            lassign [wiring_centre $pin] pin_x pin_y
+            wiring_run metal1 46 $pin_x $pin_y $x $pin_y
+            wiring_stack $x $pin_y metal1 metal4
+        }
+        lassign [wiring_centre $res_n_pin($name)] pin_x top_y
+        wiring_run metal4 $width $x $top_y $x $y
+        wiring_run metal4 $width $x $y $drop_x $y
+        wiring_stack $drop_x $y metal2 metal4
+        wiring_run metal2 $width $drop_x $y [expr {$edge_x - $width / 2}] $y
+    }
+
+    # Run en from the op-amp's edge to the east edge
+    lassign [wiring_centre $amp_pin(en)] en_x en_y
+    wiring_run metal2 $width $en_x $en_y [expr {$edge_x - $width / 2}] $en_y
+
     # Ports, in the schematic's order
     set half [expr {$width / 2}]
     core_label vdda $amp_pin(vdd) port
@@ -174,6 +202,9 @@ proc draw_afe_core {} {
         [expr {$out_x - 500 + $half}] [expr {$port_y + $half}]] port
     core_label mid_p $res_p_pin(m) port
     core_label mid_n $res_n_pin(m) port
+    foreach name {en settle_gate cancel_gate} y [list $en_y [dict get $channel_y settle_gate] [dict get $channel_y cancel_gate]] {
+        core_label $name [list metal2 [expr {$edge_x - 200}] [expr {$y - $half}] $edge_x [expr {$y + $half}]] port
+    }
 
     # Nets that benches seed or probe, by name only
     core_label inp $amp_pin(inp)

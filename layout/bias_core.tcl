@@ -166,7 +166,7 @@ proc draw_bias_core {} {
     wiring_paint nwell 1100 120 [expr {$stack_x + 1694}] 1960
     bias_core_tap n [expr {$stack_x - 1658}] 160 [expr {$stack_x + 1658}] 194
 
-    # Chain the stacks: left joins bias, s1, p1, p3, p5, p7 and right joins s2, vdd, p2, p4, p6, kill
+    # Chain the stacks: left joins s3, s1, p1, p3, p5, p7 and right joins s2, vdd, p2, p4, p6, kill
     set row [lindex $stack_rows 0]
     bias_core_join {*}$stack_left $row $row 42
     foreach pair {{1 2} {3 4} {5 6} {7 8} {9 10}} {
@@ -263,15 +263,28 @@ proc draw_bias_core {} {
     wiring_paint metal3 [expr {$sense_via - 40}] [expr {$sense_row - 33}] [expr {$sense_via + 40}] [expr {$sense_gate_y + 40}]
     wiring_paint metal3 [expr {$sense_via - 40}] [expr {$sense_gate_y - 40}] [expr {$sense_x + 33}] [expr {$sense_gate_y + 40}]
 
-    # Join the trickle stack's output and the tail unit on one bias riser beside the column
+    # Run the tail unit's bias riser down beside the column, past the servo's join
     set bias_x 1310
-    set bias_low [lindex $stack_rows 0]
+    set bias_low [lindex $rows 12]
     set bias_high [lindex $rows [lsearch $roles bias]]
-    wiring_paint metal1 [expr {$bias_x - 32}] [expr {$bias_low - 32}] [lindex $stack_left 0] [expr {$bias_low + 32}]
-    wiring_via via1 $bias_x $bias_low
     wiring_via via1 [expr {$column_x + 429}] $bias_high
     wiring_paint metal2 [expr {$column_x + 397}] [expr {$bias_high - 32}] [expr {$bias_x + 40}] [expr {$bias_high + 32}]
     wiring_paint metal2 [expr {$bias_x - 40}] [expr {$bias_low - 32}] [expr {$bias_x + 40}] [expr {$bias_high + 32}]
+
+    # Take the trickle stack's output (s3) down and along the bottom to the right edge.
+    # The EN switch that joins it to bias sits in the mode block beyond that edge. The wire
+    # passes under the drop of run, then steps up to clear the vdd riser's via stack, which
+    # the bias block places under this cell's right end.
+    set s3_x [expr {[lindex $stack_left 0] + 23}]
+    set s3_row [lindex $stack_rows 0]
+    set s3_low 100
+    set s3_step_x 4650
+    set s3_y 240
+    wiring_lift $s3_x $s3_row
+    wiring_paint metal3 [expr {$s3_x - 40}] [expr {$s3_low - 40}] [expr {$s3_x + 40}] [expr {$s3_row + 33}]
+    wiring_paint metal3 [expr {$s3_x - 40}] [expr {$s3_low - 40}] [expr {$s3_step_x + 40}] [expr {$s3_low + 40}]
+    wiring_paint metal3 [expr {$s3_step_x - 40}] [expr {$s3_low - 40}] [expr {$s3_step_x + 40}] [expr {$s3_y + 40}]
+    wiring_paint metal3 [expr {$s3_step_x - 40}] [expr {$s3_y - 40}] $right_edge [expr {$s3_y + 40}]
 
     # Lift the ground row to its pin at the right edge
     set ground_y [expr {([lindex $tap_y 0] + [lindex $tap_y 1]) / 2}]
@@ -290,6 +303,7 @@ proc draw_bias_core {} {
         idac [list metal2 810 0 890 80] \
         icm [list metal2 660 0 740 80] \
         gate [list metal3 0 [expr {$gate_y - 40}] 80 [expr {$gate_y + 40}]] \
+        s3 [list metal3 [expr {$right_edge - 80}] [expr {$s3_y - 40}] $right_edge [expr {$s3_y + 40}]] \
         vr_riser [list metal2 960 0 1040 [dict get $track_top vr]] \
         bias_riser [list metal2 [expr {$bias_x - 40}] [expr {$bias_low - 32}] \
             [expr {$bias_x + 40}] [expr {$bias_high + 32}]] \

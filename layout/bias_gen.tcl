@@ -49,13 +49,22 @@ proc draw_bias_gen {} {
     bias_gen_via2 $vr_x $vr_y
     wiring_paint metal3 [expr {$vr_x - 33}] $y1 $x2 $y2
 
-    # Join bias from its riser to the servo's source strip
+    # Join bias from its riser to the servo's source strip, and on to the right edge
     lassign $servo_pin(bias) layer x1 y1 x2 y2
     set bias_y [expr {$y1 + 40}]
     lassign [dict get $core bias_riser] layer riser_x1
     set bias_x [expr {$riser_x1 + 40}]
     bias_gen_via2 $bias_x $bias_y
-    wiring_paint metal3 [expr {$bias_x - 33}] [expr {$bias_y - 40}] $x2 [expr {$bias_y + 40}]
+    wiring_paint metal3 [expr {$bias_x - 33}] [expr {$bias_y - 40}] $right_edge [expr {$bias_y + 40}]
+    set bias [list metal3 [expr {$right_edge - 80}] [expr {$bias_y - 40}] $right_edge [expr {$bias_y + 40}]]
+
+    # Take the mirror gate over the block on metal4 to the right edge
+    lassign [dict get $core gate] layer x1 y1 x2 y2
+    set gate_y [expr {($y1 + $y2) / 2}]
+    set gate_x 200
+    wiring_stack $gate_x $gate_y metal3 metal4
+    wiring_paint metal4 $gate_x [expr {$gate_y - 40}] $right_edge [expr {$gate_y + 40}]
+    set gate_side [list metal4 [expr {$right_edge - 80}] [expr {$gate_y - 40}] $right_edge [expr {$gate_y + 40}]]
 
     # Take servo_out to the left edge beside pass_gate
     lassign $servo_pin(out) layer x1 y1 x2 y2
@@ -69,6 +78,10 @@ proc draw_bias_gen {} {
     lassign $servo_pin(n1) layer x1 y1 x2 y2
     wiring_paint metal3 $x1 $y1 $x2 $top_edge
     set n1 [list metal3 $x1 [expr {$top_edge - 80}] $x2 $top_edge]
+
+    # Take n1 to the right edge too, for its EN pull-down
+    wiring_paint metal3 $x1 $y1 $right_edge $y2
+    set n1_side [list metal3 [expr {$right_edge - 80}] $y1 $right_edge $y2]
 
     # Run the vss strap along the top, and feed the servo and the start-up devices from it
     set strap_low [expr {$top_edge - 160}]
@@ -88,7 +101,12 @@ proc draw_bias_gen {} {
         pass_gate [dict get $core gate] \
         idac [dict get $core idac] \
         icm [dict get $core icm] \
-        n1 $n1]
+        n1 $n1 \
+        vss_side [dict get $core vss] \
+        s3 [dict get $core s3] \
+        bias $bias \
+        gate_side $gate_side \
+        n1_side $n1_side]
     dict for {name pin} $pins {
         wiring_paint {*}$pin
     }

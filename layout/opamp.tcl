@@ -84,6 +84,7 @@ proc draw_opamp {} {
     set load_dummy_up [magic::gencell_makecell $nfet w 15.5 l 2 nf 1 topc 1 botc 0]
     set load_dummy_down [magic::gencell_makecell $nfet w 15.5 l 2 nf 1 topc 0 botc 1]
     set bias_unit [magic::gencell_makecell $pfet w 15 l 2 nf 1 topc 1 botc 0]
+    set pull_up [magic::gencell_makecell $pfet w 0.42 l 0.5 nf 1 topc 1 botc 0]
     set second_stage [magic::gencell_makecell $nfet w 8 l 4 nf 1 topc 1 botc 0]
     set zero_resistor [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_0p35 \
         w 0.35 l 21.05 nx 2]
@@ -228,6 +229,25 @@ proc draw_opamp {} {
     opamp_bus metal2 [expr {$last_gate - 40}] [expr {$ibias_x + 60}] $gate_y 60
     opamp_paint metal2 [expr {$ibias_x - 60}] [expr {$ibias_y - 60}] [expr {$ibias_x + 60}] [expr {$gate_y + 60}]
     opamp_bus metal2 [expr {$ibias_x - 60}] $block_right $ibias_y 60
+
+    # Place XPD right of the row, above the ibias bus, in a well of its own on vdd
+    set pull_x 10100
+    set pull_y 12930
+    opamp_place $pull_up $pull_x $pull_y
+
+    # Tie its source to its tap ring, then down to the vdd bus under the other buses
+    opamp_paint locali [expr {$pull_x - 176}] [expr {$pull_y - 53}] [expr {$pull_x - 62}] [expr {$pull_y - 19}]
+    opamp_paint metal1 [expr {$pull_x - 102}] [expr {$vdd_y - 32}] [expr {$pull_x - 56}] [expr {$pull_y - 66}]
+    opamp_via via1 [expr {$pull_x - 79}] $vdd_y
+
+    # Drop its drain onto the ibias bus
+    opamp_paint metal1 [expr {$pull_x + 56}] [expr {$ibias_y - 32}] [expr {$pull_x + 102}] [expr {$pull_y - 66}]
+    opamp_via via1 [expr {$pull_x + 79}] $ibias_y
+
+    # Run en from its gate to the right edge
+    set en_y [expr {$pull_y + 70}]
+    opamp_via via1 $pull_x $en_y
+    opamp_bus metal2 [expr {$pull_x - 32}] $block_right $en_y 40
 
     puts "opamp: placing the input pair"
 
@@ -509,6 +529,7 @@ proc draw_opamp {} {
         inn [list metal2 0 [expr {[dict get $input_y inn] - 60}] 120 [expr {[dict get $input_y inn] + 60}]] \
         out [list metal3 [expr {$out_strap - 100}] 0 [expr {$out_strap + 100}] 200] \
         ibias [list metal2 [expr {$block_right - 200}] [expr {$ibias_y - 60}] $block_right [expr {$ibias_y + 60}]] \
+        en [list metal2 [expr {$block_right - 200}] [expr {$en_y - 40}] $block_right [expr {$en_y + 40}]] \
         vdd [list metal2 [expr {$block_right - 200}] [expr {$vdd_y - 100}] $block_right [expr {$vdd_y + 100}]] \
         vss [list metal2 [expr {$block_right - 200}] [expr {$rail_y - 100}] $block_right [expr {$rail_y + 100}]] \
         tail [list metal3 [expr {$tail_x - 50}] 12000 [expr {$tail_x + 50}] 12200] \
