@@ -8,6 +8,8 @@ the netlist with one simulated unit, the pseudo-resistor conductances in place,
 the op-amp's input noise, and the supply currents of the current path at the
 trim point and at the temperature and supply extremes. The transistor
 channel's gain at 100 Hz is simulated in its own deck and is never a parameter.
+Each block run is a plain deck, benches/model_*.sp, with the corner's header and
+the netlist put after its title.
 """
 import math
 import os
@@ -18,12 +20,12 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from trim import (BenchError, SPICE_INIT, channel_deck, code_bits,  # noqa: E402
-                  operating_current, package_constant, parse_figures, retarget_header,
-                  run_deck)
+from trim import (BenchError, SPICE_INIT, operating_current, package_constant,  # noqa: E402
+                  parse_figures, retarget_header, run_channel, run_deck)
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
+BENCHES = ROOT / "benches"
 MODEL_SOURCES = ["trim_pkg.sv", "afe_channel.sv", "trim_tester.sv", "afe_model_tb.sv"]
 TRIM_BENCH_SOURCES = ["trim_pkg.sv", "afe_channel.sv", "trim_tester.sv", "trim_tb.sv"]
 TRIM_BENCH_FIGURES = ["trim_dies", "trim_pass", "trim_escapes", "trim_overkill", "trim_clamped",
@@ -60,11 +62,6 @@ CHECK_CODES = (7, 15)
 # transistor runs below do not depend on one another, so they share this pool.
 MODEL_WORKERS = 4
 
-# Frequencies of the block runs
-CM_FREQUENCY_HZ = 100.0
-CONDUCTANCE_FREQUENCY_HZ = 10e-6
-NOISE_START_HZ = 1.0
-NOISE_STOP_HZ = 1000.0
 NO_POLE_HZ = 1e15
 
 
@@ -187,205 +184,74 @@ def unit_counts(capacitors):
 
 # Block decks
 
-def trim_lines(code, level="{vdd}"):
-    lines = []
-    for bit, value in enumerate(code_bits(code)):
-        lines.append(f"VTRIM{bit} trim_source{bit} 0 {level if value else 0}")
-        lines.append(f"RTRIM{bit} trim_source{bit} trim{bit} 1k")
-    return lines
-
-
-def electrode_lines(noisy=True):
-    flag = "" if noisy else " noisy=0"
-    return ["VSP src_p 0 0", "VSN src_n 0 0",
-            f"REP src_p in_p 100k{flag}", "CEP src_p in_p 10n",
-            f"REN src_n in_n 100k{flag}", "CEN src_n in_n 10n"]
-
-
-def biased_core_lines(title, header, netlist, feedback_net):
-    """The core fed by the bias chain at mid code, its DAC current through an ammeter.
-
-    feedback_net is the net of the core's fb port: out closes the loop, fb leaves it open.
-    """
-    lines = [title, f".include {header}", f".include {netlist}",
-             f".include {ROOT / 'benches' / 'channel_supplies.sp'}"]
-    lines += trim_lines(8) + electrode_lines(noisy=False)
-    lines += [
-        "Xbias vddb 0 vref dac_out vcm trim0 trim1 trim2 trim3 servo servo afe_bias",
-        "VIBIAS dac_out ibias 0",
-        f"Xcore vdda 0 in_p in_n vcm ibias out {feedback_net} mid_p mid_n afe_core",
-        f"Xwells 0 mid_p vcm mid_n {feedback_net} well_diodes",
-        "CLOAD out 0 2p",
-    ]
-    return lines
-
-
-def open_loop_deck(header, netlist):
-    """Core with its loop open for AC, biased by the bias chain at mid code."""
-    lines = biased_core_lines("* model block run, op-amp open loop in the core",
-                              header, netlist, "fb")
-    lines += [
-        "* The inductor holds out at fb for DC only, so the AC loop is open down to 10 uHz.",
-        "LFB out fb 1e18",
-        "CFB fb drive 1",
-        "VT drive 0 0",
-        f"VUNIT unit 0 0",
-        f"XUNIT unit 0 {MIM} w={UNIT_W_UM:g} l={UNIT_L_UM:g}",
-        ".nodeset v(xcore.inp)=0.35 v(xcore.inn)=0.35 v(out)=0.35 v(fb)=0.35",
-        "+ v(mid_p)=0.35 v(mid_n)=0.35 v(xbias.vr)=0.5 v(vcm)=0.35",
-        "+ v(ibias)={vdd-1.05} v(xcore.tail)=1.35 v(xcore.o1)=0.65 v(xcore.mir)=0.65",
-        ".control",
-        "op",
-        "let ibias_dc = i(vibias)",
-        "let vcm_dc = v(vcm)",
-        "let vref_dc = v(vref)",
-        "let out_dc = v(out)",
-        'echo "ibias_a = $&ibias_dc"',
-        'echo "vcm_v = $&vcm_dc"',
-        'echo "vref_v = $&vref_dc"',
-        'echo "out_dc_v = $&out_dc"',
-        "",
-        "* unit capacitor",
-        "alter vunit ac = 1",
-        "ac lin 1 1k 1k",
-        "let c_unit = imag(-i(vunit)) / (2 * pi * 1k)",
-        'echo "c_unit_f = $&c_unit"',
-        "alter vunit ac = 0",
-        "",
-        "* open-loop gain, drive on fb",
-        "alter vt ac = 1",
-        "ac dec 10 0.1 100meg",
-        "let a_ol = v(out) / (v(xcore.inp) - v(xcore.inn))",
-        "let a_re = real(a_ol)",
-        "let a_im = imag(a_ol)",
-        "wrdata open_loop.txt a_re a_im",
-        "",
-        "* open-loop gain at the noise frequencies",
-        f"ac dec 10 {NOISE_START_HZ:g} {NOISE_STOP_HZ:g}",
-        "let a_ol = v(out) / (v(xcore.inp) - v(xcore.inn))",
-        "let a_re = real(a_ol)",
-        "let a_im = imag(a_ol)",
-        "wrdata noise_band_gain.txt a_re a_im",
-        "alter vt ac = 0",
-    ]
-    # Common-mode drive, as in the closed loop where both inputs follow each other
-    lines += ["", "* common-mode drive on every input-side net",
-              "alter vsp ac = 1", "alter vsn ac = 1", "alter vt ac = 1",
-              f"ac lin 1 {CM_FREQUENCY_HZ:g} {CM_FREQUENCY_HZ:g}"]
-    lines += echo_voltages("cm")
-    lines += ["alter vsn ac = 0", "alter vt ac = 0", "",
-              "* conductance of each pseudo-resistor in place, one input driven at a time",
-              f"ac lin 1 {CONDUCTANCE_FREQUENCY_HZ:g} {CONDUCTANCE_FREQUENCY_HZ:g}"]
-    lines += echo_voltages("gp")
-    lines += ["alter vsp ac = 0", "alter vsn ac = 1",
-              f"ac lin 1 {CONDUCTANCE_FREQUENCY_HZ:g} {CONDUCTANCE_FREQUENCY_HZ:g}"]
-    lines += echo_voltages("gn")
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def pair_deck(header, netlist):
-    """Core with its loop closed, a test current between the pair's drains, and its noise.
-
-    The loop answers the drain current with a differential step at the gates, so the
-    capacitance between the two gates shows at its true level, and the ratio of the gate
-    difference to OUT is the loop's feedback factor. The op-amp's input noise is read here
-    rather than in the open loop, where OUT swings so far that its fF couplings back onto
-    the gates close a second loop below about 30 Hz.
-    """
-    lines = biased_core_lines("* model block run, the input pair's capacitance in the closed core",
-                              header, netlist, "out")
-    lines += [
-        "IPAIR xcore.o1 xcore.mir dc 0 ac 1n",
-        ".nodeset v(xcore.inp)=0.35 v(xcore.inn)=0.35 v(out)=0.35",
-        "+ v(mid_p)=0.35 v(mid_n)=0.35 v(xbias.vr)=0.5 v(vcm)=0.35",
-        "+ v(ibias)={vdd-1.05} v(xcore.tail)=1.35 v(xcore.o1)=0.65 v(xcore.mir)=0.65",
-        ".control",
-        "op",
-        f"ac lin 1 {CM_FREQUENCY_HZ:g} {CM_FREQUENCY_HZ:g}",
-    ]
-    lines += echo_voltages("pair", {**PROBED_NETS, "fb": "out"})
-    lines += ["",
-              "* feedback factor at the noise frequencies",
-              f"ac dec 10 {NOISE_START_HZ:g} {NOISE_STOP_HZ:g}",
-              "let feedback = (v(xcore.inp) - v(xcore.inn)) / v(out)",
-              "let b_re = real(feedback)",
-              "let b_im = imag(feedback)",
-              "wrdata feedback.txt b_re b_im",
-              "",
-              "* output noise, sparse solver because KLU breaks .noise",
-              "alter ipair ac = 0",
-              "alter vsp ac = 1",
-              "option sparse",
-              f"noise v(out) vsp dec 10 {NOISE_START_HZ:g} {NOISE_STOP_HZ:g}",
-              "setplot previous",
-              "wrdata output_noise.txt onoise_spectrum",
-              ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
 PROBED_NETS = {"in_p": "in_p", "in_n": "in_n", "fb": "fb", "out": "out",
                "vcm": "vcm", "inp": "xcore.inp", "inn": "xcore.inn"}
 
 
-def echo_voltages(tag, nets=None):
-    lines = []
-    for name, node in (nets or PROBED_NETS).items():
-        lines += [f"let {tag}_{name}_re = real(v({node}))",
-                  f"let {tag}_{name}_im = imag(v({node}))",
-                  f'echo "{tag}_{name}_re = $&{tag}_{name}_re"',
-                  f'echo "{tag}_{name}_im = $&{tag}_{name}_im"']
-    return lines
+def control_value(value):
+    if isinstance(value, (tuple, list)):
+        return "( " + " ".join(control_value(item) for item in value) + " )"
+    if isinstance(value, float):
+        return f"{value:g}"
+    return str(value)
 
 
-def current_deck(header, netlist, label, supply, codes, gmin=None, confirm=False):
-    """Channel supply currents over some codes at one temperature and supply.
+def compose_deck(path, header, netlist, settings=None):
+    """A plain deck with the header and the netlist put after its title.
 
-    Each point is its own deck with its own header, so the node sets follow the supply.
+    Each of settings becomes a control variable, set ahead of the deck's own control
+    block. True sets a bare flag and a sequence sets a list.
     """
-    lines = [f"* model block run, supply currents at {label}",
-             f".include {header}", f".include {netlist}",
-             f".include {ROOT / 'cells' / 'afe_channel.sp'}",
-             f".include {ROOT / 'benches' / 'channel_supplies.sp'}"]
-    lines += trim_lines(8) + electrode_lines()
-    lines += ["XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 mid_p mid_n afe_channel",
-             "XWELLS 0 mid_p vcm mid_n out well_diodes",
-              "CLOAD out 0 2p",
-              f".include {ROOT / 'benches' / 'channel_nodeset.sp'}",
-              ".control"]
-    if gmin is not None:
-        lines.append(f"option gmin = {gmin:g}")
-    for code in codes:
-        for bit, value in enumerate(code_bits(code)):
-            lines.append(f"alter vtrim{bit} dc = {supply if value else 0:g}")
-        tag = f"c{code}_{label}"
-        lines += ["op",
-                  f"let ia_{tag} = -i(vdda)",
-                  f"let ib_{tag} = -i(vddb)",
-                  f"let out_{tag} = v(out)",
-                  f'echo "ia_{tag} = $&ia_{tag}"',
-                  f'echo "ib_{tag} = $&ib_{tag}"',
-                  f'echo "out_{tag} = $&out_{tag}"']
-    # Confirm the mid-code operating point with a short transient
+    deck = path.name
+    if not path.is_file():
+        raise BenchError(f"{deck}: missing, so it cannot run")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].strip() or lines[0].lstrip().startswith("."):
+        raise BenchError(f"{deck}: the first line must be the deck's title")
+    body = [line for line in lines[1:] if line.strip()]
+    if not body or body[-1].strip().lower() != ".end":
+        raise BenchError(f"{deck}: the last line must be .end")
+    if not any(line.strip().lower() == ".control" for line in body):
+        raise BenchError(f"{deck}: no control block")
+    # A deck's own .temp or supply would quietly override the corner's header
+    for line in body:
+        if re.match(r"(?i)\s*(\.temp\b|\.lib\b|\.param\s+vdd\s*=)", line):
+            raise BenchError(f"{deck}: {line.strip()!r} belongs to the header")
+    preamble = [lines[0], f".include {header}", f".include {netlist}"]
+    if settings:
+        preamble.append(".control")
+        for name, value in settings.items():
+            preamble.append(f"set {name}" if value is True else f"set {name} = {control_value(value)}")
+        preamble.append(".endc")
+    return "\n".join(preamble + lines[1:]) + "\n"
+
+
+def run_block(directory, name, deck, header, netlist, settings=None):
+    return run_deck(directory, name, compose_deck(BENCHES / deck, header, netlist, settings))
+
+
+def current_figures(log, label, codes, confirm=False):
+    """Each code's currents and OUT from a currents log, named for the point (ia_c8_t1_v1)."""
+    names = [f"{kind}_c{code}" for kind in ("ia", "ib", "out") for code in codes]
+    figures = {f"{name}_{label}": value for name, value in parse_figures(log, names).items()}
     if confirm:
-        for bit, value in enumerate(code_bits(8)):
-            lines.append(f"alter vtrim{bit} dc = {supply if value else 0:g}")
-        lines += ["tran 1u 200u",
-                  "meas tran ia_tran_avg avg i(vdda) from=100u to=200u",
-                  "let ia_tran = -ia_tran_avg",
-                  'echo "ia_tran = $&ia_tran"']
-    lines += [".endc", ".end", ""]
-    return "\n".join(lines)
+        figures.update(parse_figures(log, ["ia_tran"]))
+    return figures
 
 
 def run_currents(directory, header_text, netlist, label, temp_c, supply, codes, confirm=False):
-    """Supply currents at one temperature and supply, each point checked for a false solution."""
+    """Supply currents at one temperature and supply, each point checked for a false solution.
+
+    Each point is its own deck with its own header, so the node sets follow the supply.
+    """
     point_header = directory / f"header_{label}.spice"
     point_header.write_text(retarget_header(header_text, temp_c, supply))
-    log = run_deck(directory, f"currents_{label}",
-                   current_deck(point_header, netlist, label, supply, codes, confirm=confirm))
-    names = [f"{kind}_c{code}_{label}" for kind in ("ia", "ib", "out") for code in codes]
-    figures = parse_figures(log, names + (["ia_tran"] if confirm else []))
+    settings = {"model_codes": tuple(codes), "model_supply": supply}
+    if confirm:
+        settings["model_confirm"] = True
+    log = run_block(directory, f"currents_{label}", "model_currents.sp", point_header, netlist,
+                    settings)
+    figures = current_figures(log, label, codes, confirm)
     for code in codes:
         tag = f"c{code}_{label}"
         if sane_point(figures, tag):
@@ -394,9 +260,10 @@ def run_currents(directory, header_text, netlist, label, temp_c, supply, codes, 
         # do not hang on those nodes' femtoamp paths, so the point is solved again with
         # gmin at 1e-15 S.
         progress(f"false operating point at {tag}, solved again with gmin 1e-15 S")
-        log = run_deck(directory, f"currents_{tag}_gmin",
-                       current_deck(point_header, netlist, label, supply, (code,), 1e-15))
-        figures.update(parse_figures(log, [f"{kind}_{tag}" for kind in ("ia", "ib", "out")]))
+        log = run_block(directory, f"currents_{tag}_gmin", "model_currents.sp", point_header,
+                        netlist, {"model_codes": (code,), "model_supply": supply,
+                                  "model_gmin": 1e-15})
+        figures.update(current_figures(log, label, (code,)))
         if not sane_point(figures, tag):
             raise BenchError(f"no true operating point at {tag}: OUT rests at "
                              f"{figures['out_' + tag]:.4g} V")
@@ -412,28 +279,6 @@ def check_unit_counts(figures, label):
         if abs(ratio / expected - 1) > UNIT_COUNT_TOLERANCE:
             raise BenchError(f"I(VDDA) at code {code} over code 0 is {ratio:.4f} at {label}, "
                              f"not {expected:.4f}, so a table point is false")
-
-
-def channel_gain_deck(header, netlist):
-    """Transistor channel at mid code, 100 Hz, differential drive through the electrodes."""
-    lines = ["* model bench, transistor channel gain at 100 Hz",
-             f".include {header}", f".include {netlist}",
-             f".include {ROOT / 'cells' / 'afe_channel.sp'}",
-             f".include {ROOT / 'benches' / 'channel_supplies.sp'}",
-             f".include {ROOT / 'benches' / 'mid_code.sp'}",
-             "VSRCP src_p 0 dc 0 ac 0.5",
-             "VSRCN src_n 0 dc 0 ac 0.5 180",
-             "REP src_p in_p 100k", "CEP src_p in_p 10n",
-             "REN src_n in_n 100k", "CEN src_n in_n 10n",
-             "XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 mid_p mid_n afe_channel",
-             "XWELLS 0 mid_p vcm mid_n out well_diodes",
-             "CLOAD out 0 2p",
-             f".include {ROOT / 'benches' / 'channel_nodeset.sp'}",
-             ".control", "op", "ac lin 1 100 100",
-             "let channel_gain = vdb(out)",
-             'echo "channel_gain_db = $&channel_gain"',
-             ".endc", ".end", ""]
-    return "\n".join(lines)
 
 
 # Parameters from the block runs
@@ -659,6 +504,7 @@ def main():
         corner_vdd = float(os.environ["SIGNOFF_VDD"])
     except KeyError as missing:
         raise BenchError(f"environment variable {missing} is not set") from None
+    # The plain decks include their files from the project's root, as signoff's decks do
     (directory / ".spiceinit").write_text(SPICE_INIT)
     package = (MODEL / "trim_pkg.sv").read_text()
     trim_temp = package_constant(package, "TRIM_TEMP_C")
@@ -678,17 +524,17 @@ def main():
     # points between the table's where the model interpolates
     header_text = header.read_text()
     with ThreadPoolExecutor(max_workers=MODEL_WORKERS) as pool:
-        jobs = {"open_loop": pool.submit(run_deck, directory, "open_loop",
-                                         open_loop_deck(header, netlist)),
-                "input_pair": pool.submit(run_deck, directory, "input_pair",
-                                          pair_deck(header, netlist))}
+        jobs = {"open_loop": pool.submit(run_block, directory, "open_loop", "model_open_loop.sp",
+                                         header, netlist),
+                "input_pair": pool.submit(run_block, directory, "input_pair",
+                                          "model_input_pair.sp", header, netlist)}
         for ti, temp_c in enumerate(TABLE_TEMPS_C):
             for vi, supply in enumerate(TABLE_SUPPLIES_V):
                 label = f"t{ti}_v{vi}"
                 jobs[label] = pool.submit(run_currents, directory, header_text, netlist, label,
                                           temp_c, supply, TABLE_CODES, (ti, vi) == (1, 1))
-        jobs["channel_gain"] = pool.submit(run_deck, directory, "channel_gain",
-                                           channel_gain_deck(header, netlist))
+        jobs["channel_gain"] = pool.submit(run_block, directory, "channel_gain",
+                                           "model_channel_gain.sp", header, netlist)
         for point, (temp_c, supply) in enumerate(CHECK_POINTS):
             label = f"check{point}"
             jobs[label] = pool.submit(run_currents, directory, header_text, netlist, label,
@@ -697,7 +543,7 @@ def main():
 
     # Read the op-amp open loop, its noise, and the input nodes in place
     log = results["open_loop"]
-    names = ["ibias_a", "vcm_v", "vref_v", "out_dc_v", "c_unit_f"]
+    names = ["ibias_a", "vcm_v", "vref_v", "out_dc_v", "c_unit_f", "conductance_hz"]
     names += [f"{tag}_{net}_{part}" for tag in ("cm", "gp", "gn")
               for net in PROBED_NETS for part in ("re", "im")]
     figures = parse_figures(log, names)
@@ -710,10 +556,12 @@ def main():
     cm = voltages(figures, "cm")
     rest_p = rest_capacitance(table["inp"], "inp", cm)
     rest_n = rest_capacitance(table["inn"], "inn", cm)
+    if not 0.0 < figures["conductance_hz"] < 1.0:
+        raise BenchError(f"conductance runs at {figures['conductance_hz']:g} Hz, not below 1 Hz")
     g_p = conductance(table["inp"], "inp", "vcm", voltages(figures, "gp"), rest_p,
-                      CONDUCTANCE_FREQUENCY_HZ)
+                      figures["conductance_hz"])
     g_n = conductance(table["inn"], "inn", "fb", voltages(figures, "gn"), rest_n,
-                      CONDUCTANCE_FREQUENCY_HZ)
+                      figures["conductance_hz"])
     log = results["input_pair"]
     pair_figures = parse_figures(log, [f"pair_{net}_{part}" for net in PROBED_NETS
                                        for part in ("re", "im")])
@@ -812,8 +660,8 @@ def main():
         results = gather(pool, {
             "trim_bench": pool.submit(run_icarus, directory, TRIM_BENCH_SOURCES, "trim_tb",
                                       [f"+misses={MODEL / 'trim_misses.txt'}"], "trim_bench"),
-            "trimmed_current": pool.submit(run_deck, directory, "trimmed_current",
-                                           channel_deck(header, netlist, code, "current"))})
+            "trimmed_current": pool.submit(run_channel, directory, "trimmed_current",
+                                           header, netlist, code, "current")})
     trim_counts = parse_figures(results["trim_bench"], TRIM_BENCH_FIGURES)
     transistor_current, _ = operating_current(results["trimmed_current"])
     current_error_pct = 100 * (model["model_opamp_current_ua"] - transistor_current) / transistor_current

@@ -2,9 +2,10 @@
 `timescale 1ns / 1ps
 
 module afe_channel #(
-  parameter real STEP_S     = 10e-6,
-  parameter bit  NOISE_ON   = 1'b1,
-  parameter int  NOISE_SEED = 1
+  parameter real STEP_S       = 10e-6,
+  parameter bit  NOISE_ON     = 1'b1,
+  parameter int  NOISE_SEED   = 1,
+  parameter real POWER_DOWN_A = 20e-9
 ) (
   input  real  VDDA,
   input  real  VDDB,
@@ -17,7 +18,9 @@ module afe_channel #(
   input  logic TRIM0,
   input  logic TRIM1,
   input  logic TRIM2,
-  input  logic TRIM3
+  input  logic TRIM3,
+  input  logic SETTLE,
+  input  logic EN
 );
   import trim_pkg::*;
   import afe_corner_pkg::*;
@@ -279,6 +282,7 @@ module afe_channel #(
   // Time step: band-pass the differential input, then clip to the output swing
   logic [3:0] code;
   bit  powered;
+  bit  running = 1'b0;
   real vin, next_highpass, next_lowpass, swing_high;
 
   assign code = {TRIM3, TRIM2, TRIM1, TRIM0};
@@ -287,13 +291,34 @@ module afe_channel #(
     powered = (VDDA - VSS >= SUPPLY_MIN_V) && (VDDB - VSS >= SUPPLY_MIN_V);
     if ($isunknown(code) && powered)
       $error("trim pins unknown: %b", code);
+    if ($isunknown({SETTLE, EN}) && powered)
+      $error("SETTLE or EN unknown: %b %b", SETTLE, EN);
     if (!powered || $isunknown(code)) begin
       OUT = VSS;
       VCM = VSS;
       i_vdda = leak_a(temperature_c);
       i_vddb = 0.0;
+      running = 1'b0;
+    end else if (EN !== 1'b1) begin
+      // Power-down holds OUT and VCM at VSS and draws POWER_DOWN_A, half from each supply.
+      // A leak on VDDA is the die's own and stays.
+      OUT = VSS;
+      VCM = VSS;
+      i_vdda = 0.5 * POWER_DOWN_A + leak_a(temperature_c);
+      i_vddb = 0.5 * POWER_DOWN_A;
+      running = 1'b0;
     end else begin
       vin = IN_P - IN_N + (NOISE_ON ? noise_sample() : 0.0);
+
+      // Start from rest after power-up or EN, and hold the input nodes at rest while
+      // SETTLE is high, so the present input is the DC level and OUT returns to VCM
+      if (!running) lowpass = 0.0;
+      if (!running || SETTLE !== 1'b0) begin
+        vin_last = vin;
+        highpass = 0.0;
+      end
+      running = 1'b1;
+
       next_highpass = (bilinear_k * (vin - vin_last) - (omega_lower - bilinear_k) * highpass)
                       / (bilinear_k + omega_lower);
       next_lowpass = (omega_upper * (next_highpass + highpass)

@@ -43,13 +43,16 @@ module trim_tb;
 
   real vdda, vddb, vss, vref, in_p, in_n, out, vcm;
   logic [3:0] trim;
+  logic enable, settle;
 
   afe_channel #(.STEP_S(STEP_S), .NOISE_ON(1'b0)) dut (
     .VDDA(vdda), .VDDB(vddb), .VSS(vss), .VREF(vref), .IN_P(in_p), .IN_N(in_n),
-    .OUT(out), .VCM(vcm), .TRIM0(trim[0]), .TRIM1(trim[1]), .TRIM2(trim[2]), .TRIM3(trim[3])
+    .OUT(out), .VCM(vcm), .TRIM0(trim[0]), .TRIM1(trim[1]), .TRIM2(trim[2]), .TRIM3(trim[3]),
+    .SETTLE(settle), .EN(enable)
   );
 
-  trim_tester tester (.supply_current_a(dut.i_vdda), .trim(trim));
+  trim_tester tester (.supply_current_a(dut.i_vdda), .trim(trim), .enable(enable),
+                      .settle(settle));
 
   // Sigma of each segment against the always-on units, from 30 samples of
   // benches/dac_mismatch.sp at tt. Mismatch of the always-on units moves every code alike,

@@ -190,6 +190,96 @@ def test_columns_reader_rejects_missing_and_garbled_files(tmp_path):
         model.read_columns(short, 2)
 
 
+# Plain decks
+
+def test_deck_takes_header_netlist_and_settings_after_its_title(tmp_path):
+    say("composing a plain deck")
+    deck = tmp_path / "block.sp"
+    deck.write_text("* Block run\nR1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    text = model.compose_deck(deck, "/h.spice", "/n.spice",
+                              {"model_codes": (0, 8), "model_supply": 1.98, "model_confirm": True})
+    assert text == ("* Block run\n.include /h.spice\n.include /n.spice\n.control\n"
+                    "set model_codes = ( 0 8 )\nset model_supply = 1.98\nset model_confirm\n"
+                    ".endc\nR1 a 0 1k\n.control\nop\n.endc\n.end\n")
+    assert model.compose_deck(deck, "/h", "/n").splitlines()[:4] == \
+        ["* Block run", ".include /h", ".include /n", "R1 a 0 1k"]
+
+
+def test_missing_and_garbled_decks_fail(tmp_path):
+    say("refusing missing, untitled, unended and self-heading decks")
+    with pytest.raises(BenchError, match="missing"):
+        model.compose_deck(tmp_path / "none.sp", "h", "n")
+    garbled = {".include x\n.control\nop\n.endc\n.end\n": "title",
+               "* t\n.control\nop\n.endc\n": ".end",
+               "* t\nR1 a 0 1k\n.end\n": "no control block",
+               "* t\n.temp 70\n.control\nop\n.endc\n.end\n": "header"}
+    for text, message in garbled.items():
+        deck = tmp_path / "garbled.sp"
+        deck.write_text(text)
+        with pytest.raises(BenchError, match=message):
+            model.compose_deck(deck, "h", "n")
+
+
+CURRENTS_LOG = """ia_c0 = 1e-05
+ib_c0 = 2e-06
+out_c0 = 0.35
+ia_c8 = 1.8e-05
+ib_c8 = 2e-06
+out_c8 = 0.35
+ia_tran = 1.8e-05
+"""
+
+
+def test_current_figures_are_named_for_their_point():
+    say("reading a currents log")
+    figures = model.current_figures(CURRENTS_LOG, "t1_v1", (0, 8), confirm=True)
+    assert figures == {"ia_c0_t1_v1": 1e-05, "ib_c0_t1_v1": 2e-06, "out_c0_t1_v1": 0.35,
+                       "ia_c8_t1_v1": 1.8e-05, "ib_c8_t1_v1": 2e-06, "out_c8_t1_v1": 0.35,
+                       "ia_tran": 1.8e-05}
+    with pytest.raises(BenchError, match="ia_c8 printed 0 times"):
+        model.current_figures(CURRENTS_LOG.replace("ia_c8", "ia_c9"), "t1_v1", (0, 8))
+    with pytest.raises(BenchError, match="not a number"):
+        model.current_figures(CURRENTS_LOG.replace("0.35", "0.35x", 1), "t1_v1", (0, 8))
+    with pytest.raises(BenchError, match="ia_tran printed 0 times"):
+        model.current_figures(CURRENTS_LOG.replace("ia_tran", "ia_late"), "t1_v1", (0, 8),
+                              confirm=True)
+
+
+def control_block(path):
+    lines = path.read_text().splitlines()
+    start = lines.index(".control")
+    return lines[start:lines.index(".endc", start) + 1]
+
+
+def test_currents_deck_sets_each_code_on_a_stand_in(tmp_path):
+    say("the currents deck's control block on a stand-in channel, 1 uA a code step")
+    (tmp_path / ".spiceinit").write_text(model.SPICE_INIT)
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=1.8\n")
+    deck = tmp_path / "stand_in.sp"
+    deck.write_text("\n".join(["* Currents on a stand-in"]
+                              + control_block(ROOT / "benches" / "model_currents.sp")
+                              + [".end", ""]))
+    codes = (0, 1, 2, 4, 7, 8, 15)
+    text = model.compose_deck(deck, header, CASES / "model_currents_stub.sp",
+                              {"model_codes": codes, "model_supply": 1.8, "model_confirm": True})
+    figures = model.current_figures(model.run_deck(tmp_path, "currents", text), "stub", codes,
+                                    confirm=True)
+    for code in codes:
+        assert figures[f"ia_c{code}_stub"] == pytest.approx((10 + code) * 1e-6, rel=1e-5)
+        assert figures[f"ib_c{code}_stub"] == pytest.approx(2e-6, rel=1e-5)
+        assert figures[f"out_c{code}_stub"] == pytest.approx(0.35, rel=1e-5)
+    assert figures["ia_tran"] == pytest.approx(18e-6, rel=1e-5)
+
+    say("the same deck re-solving code 15 with gmin and no transient")
+    text = model.compose_deck(deck, header, CASES / "model_currents_stub.sp",
+                              {"model_codes": (15,), "model_supply": 1.8, "model_gmin": 1e-15})
+    log = model.run_deck(tmp_path, "currents_gmin", text)
+    assert not re.search(r"(?m)^ia_tran =", log)
+    assert model.current_figures(log, "stub", (15,))["ia_c15_stub"] == \
+        pytest.approx(25e-6, rel=1e-5)
+
+
 # The model in Icarus
 
 def compile_model(tmp_path, top, extra_sources=()):
@@ -215,6 +305,11 @@ def test_model_tone_matches_its_equations_and_trims_at_tt(tmp_path):
     assert 33.5 < float(figures["model_gain_db"]) < 34.1
     assert int(figures["model_code"]) == 8
     assert float(figures["model_opamp_current_ua"]) == pytest.approx(9.90419, rel=1e-4)
+    say("EN low draws 20 nA, and a SETTLE pulse clears a 100 mV offset")
+    assert float(figures["en_low_current_na"]) == pytest.approx(20.0)
+    assert float(figures["en_restore_error_pct"]) == pytest.approx(0.0, abs=1e-6)
+    assert float(figures["settle_held_offset_mv"]) > 50.0
+    assert abs(float(figures["settle_offset_mv"])) < 1.0
 
 
 NOISE_BENCH = """
@@ -225,7 +320,8 @@ module noise_probe_tb;
   int file;
   afe_channel #(.NOISE_ON(1'b1), .NOISE_SEED(7)) dut (
     .VDDA(vdda), .VDDB(vddb), .VSS(vss), .VREF(vref), .IN_P(in_p), .IN_N(in_n),
-    .OUT(out), .VCM(vcm), .TRIM0(trim[0]), .TRIM1(trim[1]), .TRIM2(trim[2]), .TRIM3(trim[3]));
+    .OUT(out), .VCM(vcm), .TRIM0(trim[0]), .TRIM1(trim[1]), .TRIM2(trim[2]), .TRIM3(trim[3]),
+    .SETTLE(1'b0), .EN(1'b1));
   initial begin
     file = $fopen("noise_samples.txt", "w");
     #5000;
@@ -289,7 +385,8 @@ module gain_probe_tb;
   logic [3:0] trim = 4'd8;
   afe_channel #(.NOISE_ON(1'b0)) dut (
     .VDDA(vdda), .VDDB(vddb), .VSS(vss), .VREF(vref), .IN_P(in_p), .IN_N(in_n),
-    .OUT(out), .VCM(vcm), .TRIM0(trim[0]), .TRIM1(trim[1]), .TRIM2(trim[2]), .TRIM3(trim[3]));
+    .OUT(out), .VCM(vcm), .TRIM0(trim[0]), .TRIM1(trim[1]), .TRIM2(trim[2]), .TRIM3(trim[3]),
+    .SETTLE(1'b0), .EN(1'b1));
   initial begin
     #1;
     $display("gain_100hz = %.9e", dut.gain_100hz);
