@@ -3,6 +3,7 @@ AC response of the channel
 
 .include benches/channel_supplies.sp
 .include benches/mid_code.sp
+.include benches/modes_normal.sp
 
 * electrodes, differential drive
 VSRCP src_p 0 dc 0 ac 0.5
@@ -12,7 +13,7 @@ CEP src_p in_p 10n
 REN src_n in_n 100k
 CEN src_n in_n 10n
 
-XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 mid_p mid_n afe_channel
+XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 settle en mid_p mid_n afe_channel
 XWELLS 0 mid_p vcm mid_n out well_diodes
 CLOAD out 0 2p
 
@@ -25,7 +26,8 @@ let inp_dc_v = v(xdut.xcore.inp)
 let inn_dc_v = v(xdut.xcore.inn)
 let out_dc_v = v(out)
 let vcm_dc_v = v(vcm)
-print tail_vsd_v inp_dc_v inn_dc_v out_dc_v vcm_dc_v
+let out_offset_mv = abs(out_dc_v - vcm_dc_v)*1000
+print tail_vsd_v inp_dc_v inn_dc_v out_dc_v vcm_dc_v out_offset_mv
 
 * sweep from 1 uHz, since the cold corner sits near 0.1 mHz
 ac dec 20 1u 100meg

@@ -3,6 +3,7 @@
 
 .include benches/channel_supplies.sp
 .include benches/mid_code.sp
+.include benches/modes_normal.sp
 
 * electrodes: 300 mV offset on IN_P, 1 mV differential tone split across both
 VINP src_p 0 DC 0.3 SIN(0.3 0.5m 100)
@@ -12,7 +13,7 @@ CEP src_p in_p 10n
 REN src_n in_n 100k
 CEN src_n in_n 10n
 
-XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 mid_p mid_n afe_channel
+XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 settle en mid_p mid_n afe_channel
 XWELLS 0 mid_p vcm mid_n out well_diodes
 CLOAD out 0 2p
 

@@ -1,8 +1,5 @@
 * Starting point of the channel instance XDUT
-* Newton stalls at the TOhm input nodes when cold, and the self-biased servo
-* has a zero-current state, so both are seeded near their operating point.
-.nodeset v(xdut.xcore.inp)=0.35 v(xdut.xcore.inn)=0.35 v(out)=0.35
-+ v(mid_p)=0.35 v(mid_n)=0.35
-+ v(xdut.xbias.vr)=0.5 v(vcm)=0.35
-+ v(xdut.ibias)={vdd-1.05} v(xdut.xcore.tail)=1.35
-+ v(xdut.xcore.o1)=0.65 v(xdut.xcore.mir)=0.65
+* The mirror gate is seeded too, because a cold Newton run can settle on the servo's
+* zero-current state. Benches that open the servo loop seed their own net instead.
+.include benches/core_nodeset.sp
+.nodeset v(xdut.servo)={vdd-1.05} v(xdut.settle_gate)={vdd} v(xdut.cancel_gate)=0

@@ -2,6 +2,7 @@
 .include cells/afe_channel.sp
 
 .include benches/channel_supplies.sp
+.include benches/modes_normal.sp
 
 * trim pins through 1k from sources that the loop sets to 0 or VDDB
 VTRIM0 trim_src0 0 dc 0
@@ -21,7 +22,7 @@ CEP src_p in_p 10n
 REN src_n in_n 100k
 CEN src_n in_n 10n
 
-XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 mid_p mid_n afe_channel
+XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 settle en mid_p mid_n afe_channel
 XWELLS 0 mid_p vcm mid_n out well_diodes
 CLOAD out 0 2p
 

@@ -16,7 +16,12 @@ CEP 0 in_p 10n
 REN 0 in_n 100k
 CEN 0 in_n 10n
 
-XCORE vdda 0 in_p in_n vcm ibias out fb mid_p mid_n afe_core
+XCORE vdda 0 in_p in_n vcm ibias out fb mid_p mid_n en settle_gate cancel_gate afe_core
+
+* normal operation: EN high, settle switches off
+VEN en 0 {vdd}
+VSETTLE settle_gate 0 {vdd}
+VCANCEL cancel_gate 0 0
 XWELLS 0 mid_p vcm mid_n fb well_diodes
 CLOAD out 0 2p
 

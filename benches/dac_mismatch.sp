@@ -5,7 +5,12 @@ VDD vdd 0 {vdd}
 VREF vref 0 0.5
 
 * bias block alone, its DAC fed by its own 0.5 uA leg
-XBIAS vdd 0 vref iout vcm trim0 trim1 trim2 trim3 gate gate afe_bias
+XBIAS vdd 0 vref iout vcm trim0 trim1 trim2 trim3 gate gate
++ en settle settle_gate cancel_gate afe_bias
+
+* normal operation, EN high and SETTLE low
+Ren vdd en 1k
+Rsettle settle 0 1k
 
 * output into a copy of the op-amp bias diode, with an ammeter
 VOUT idiode iout 0

@@ -2,6 +2,7 @@ AC gain of the whole macro, extracted flat
 .include cells/well_diodes.sp
 .include benches/channel_supplies.sp
 .include benches/mid_code.sp
+.include benches/modes_normal.sp
 
 * electrodes, differential drive
 VSRCP src_p 0 dc 0 ac 0.5
@@ -11,7 +12,7 @@ CEP src_p in_p 10n
 REN src_n in_n 100k
 CEN src_n in_n 10n
 
-XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 mid_p mid_n afe_channel
+XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 settle en mid_p mid_n afe_channel
 XWELLS 0 mid_p vcm mid_n out well_diodes
 CLOAD out 0 2p
 

@@ -4,6 +4,7 @@ Input-referred noise of the channel
 
 .include benches/channel_supplies.sp
 .include benches/mid_code.sp
+.include benches/modes_normal.sp
 
 * electrodes, noiseless so the row leaves out their own noise
 Vsource_p source_p 0 dc 0 ac 1
@@ -13,7 +14,7 @@ Celectrode_p source_p in_p 10n
 Relectrode_n source_n in_n 100k noisy=0
 Celectrode_n source_n in_n 10n
 
-XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 mid_p mid_n afe_channel
+XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 settle en mid_p mid_n afe_channel
 XWELLS 0 mid_p vcm mid_n out well_diodes
 Cload out 0 2p
 

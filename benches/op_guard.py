@@ -25,6 +25,13 @@ DECK_FILE = "run.sp"
 CORE_DEVICE_PROBE = re.compile(r"(?im)^[^*\n]*(@\w\.(?:\S*\.)?xcore\.\S*)")
 
 
+# The TOhm nodes let Newton settle on a false point, with an input node at 12 V, which
+# passes the convergence test, so every DC node level that a deck prints must lie
+# within the supply range.
+DC_LEVEL = re.compile(r"(?m)^(\w+_dc_v|dc_\w+)\s*=\s*(\S+)[ \t]*$")
+DC_RANGE_V = (-0.3, 2.3)
+
+
 class OperatingPointError(Exception):
     pass
 
@@ -44,6 +51,14 @@ def check_log(path):
         if match:
             raise OperatingPointError(
                 f"{path}: a seeded or probed net is missing: {match.group(0).strip()}")
+    for name, value in DC_LEVEL.findall(text):
+        try:
+            level = float(value)
+        except ValueError:
+            raise OperatingPointError(f"{path}: {name} is not a number: {value!r}") from None
+        if not DC_RANGE_V[0] <= level <= DC_RANGE_V[1]:
+            raise OperatingPointError(
+                f"{path}: false operating point, {name} = {level:g} V lies outside the supplies")
     deck = path.with_name(DECK_FILE)
     if deck.is_file():
         match = CORE_DEVICE_PROBE.search(deck.read_text(errors="replace"))

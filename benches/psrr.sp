@@ -3,6 +3,7 @@ Channel supply rejection
 
 .include benches/channel_supplies.sp
 .include benches/mid_code.sp
+.include benches/modes_normal.sp
 
 * electrodes at rest, differential drive for the reference gain
 Vsource_p source_p 0 dc 0 ac 0.5
@@ -12,7 +13,7 @@ Celectrode_p source_p in_p 10n
 Relectrode_n source_n in_n 100k
 Celectrode_n source_n in_n 10n
 
-XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 mid_p mid_n afe_channel
+XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 settle en mid_p mid_n afe_channel
 XWELLS 0 mid_p vcm mid_n out well_diodes
 Cload out 0 2p
 

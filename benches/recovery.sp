@@ -3,6 +3,7 @@ Recovery of the channel from an electrode step
 
 .include benches/channel_supplies.sp
 .include benches/mid_code.sp
+.include benches/modes_normal.sp
 
 * 300 mV step on IN_P at 1 s, 1 ms edge, rising first
 Vsource_p source_p 0 pwl(0 0 1 0 1.001 0.3)
@@ -11,7 +12,7 @@ Celectrode_p source_p in_p 10n
 Relectrode_n 0 in_n 100k
 Celectrode_n 0 in_n 10n
 
-XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 mid_p mid_n afe_channel
+XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 settle en mid_p mid_n afe_channel
 XWELLS 0 mid_p vcm mid_n out well_diodes
 Cload out 0 2p
 .include benches/channel_nodeset.sp

@@ -6,7 +6,12 @@ Vref vref_source 0 0.5
 Rref vref_source vref 1k
 
 * open the loop between the block's break ports, servo output to pass-device gate
-Xbias vdd 0 vref iout vcm trim0 trim1 trim2 trim3 out gate afe_bias
+Xbias vdd 0 vref iout vcm trim0 trim1 trim2 trim3 out gate
++ en settle settle_gate cancel_gate afe_bias
+
+* normal operation, EN high and SETTLE low
+Ren vdd en 1k
+Rsettle settle 0 1k
 Vinj gate out dc 0 ac 0
 Iinj 0 gate dc 0 ac 0
 

@@ -6,7 +6,12 @@ Vref vref_source 0 0.5
 Rref vref_source vref 1k
 
 * bias block alone, servo loop closed
-Xbias vdd 0 vref iout vcm trim0 trim1 trim2 trim3 gate gate afe_bias
+Xbias vdd 0 vref iout vcm trim0 trim1 trim2 trim3 gate gate
++ en settle settle_gate cancel_gate afe_bias
+
+* normal operation, EN high and SETTLE low
+Ren vdd en 1k
+Rsettle settle 0 1k
 
 * stand in for the op-amp's M8 on the same supply
 Xm8 iout iout vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

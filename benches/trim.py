@@ -57,13 +57,15 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(4)]
 
 
-def channel_deck(header_path, netlist_path, code, analysis):
+def channel_deck(header_path, netlist_path, code, analysis, gmin=None):
     """Deck of the whole channel with its bench sources and the given code."""
     lines = [f"* trim bench, code {code}, {analysis}",
              f".include {header_path}",
              f".include {netlist_path}"]
     lines += [f".include {ROOT / cell}" for cell in PARENT_CELLS]
     lines.append(f".include {ROOT / 'benches' / 'channel_supplies.sp'}")
+    # The tester holds EN high and SETTLE low while it trims
+    lines.append(f".include {ROOT / 'benches' / 'modes_normal.sp'}")
     lines += [
         "VINP src_p 0 0 ac 0",
         "VINN src_n 0 0 ac 0",
@@ -76,10 +78,13 @@ def channel_deck(header_path, netlist_path, code, analysis):
     for bit, level in enumerate(code_bits(code)):
         rail = "vddb" if level else "0"
         lines.append(f"RTRIM{bit} {rail} trim{bit} 1k")
-    lines.append("XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 mid_p mid_n afe_channel")
+    lines.append("XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 settle en mid_p mid_n afe_channel")
     lines.append("XWELLS 0 mid_p vcm mid_n out well_diodes")
     lines.append(f".include {ROOT / 'benches' / 'channel_nodeset.sp'}")
-    lines += [".control", "op"]
+    lines.append(".control")
+    if gmin is not None:
+        lines.append(f"option gmin = {gmin:g}")
+    lines.append("op")
     lines += [
         "let iopamp = -i(VDDA)",
         "let itotal = -i(VDDA) - i(VDDB)",
@@ -138,7 +143,9 @@ def check_log(log):
             raise BenchError(f"ngspice reported: {match.group(0)!r}")
 
 
-SPICE_INIT = "set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+# The decks include the bench files by their paths from the project root
+SPICE_INIT = ("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n"
+              f"setcs sourcepath = ( $sourcepath '{ROOT}' )\n")
 
 
 def run_deck(directory, name, text):
@@ -157,6 +164,38 @@ def run_deck(directory, name, text):
         check_operating_point(log_path)
     except OperatingPointError as error:
         raise BenchError(str(error)) from None
+    return log
+
+
+# Largest distance of OUT from VCM at rest; a point past it is a false solution
+REST_WINDOW_V = 0.2
+RESOLVE_GMIN_S = 1e-15
+
+
+def check_rest(log):
+    """OUT must rest near VCM, or Newton has settled on a false point."""
+    figures = parse_figures(log, ["out_v", "vcm_v"])
+    if abs(figures["out_v"] - figures["vcm_v"]) > REST_WINDOW_V:
+        raise BenchError(f"false operating point: OUT rests at {figures['out_v']:.4g} V "
+                         f"with VCM at {figures['vcm_v']:.4g} V")
+
+
+def run_channel(directory, name, header_path, netlist_path, code, analysis):
+    """Run a channel deck, and solve it again with a larger gmin if its point is false.
+
+    Newton can stall or settle on a false point at the TOhm input nodes when cold. The
+    supply currents and the 50 Hz gains do not hang on those nodes' femtoamp paths, so
+    the point is solved again with gmin at 1e-15 S.
+    """
+    try:
+        log = run_deck(directory, name, channel_deck(header_path, netlist_path, code, analysis))
+        check_rest(log)
+        return log
+    except BenchError as error:
+        progress(f"{name}: {error}; solved again with gmin {RESOLVE_GMIN_S:g} S")
+    log = run_deck(directory, f"{name}_gmin", channel_deck(header_path, netlist_path, code,
+                                                            analysis, RESOLVE_GMIN_S))
+    check_rest(log)
     return log
 
 
@@ -212,7 +251,7 @@ def main():
     # Measure at mid code at the trim point
     trim_header = directory / "header_trim_point.spice"
     trim_header.write_text(retarget_header(header.read_text(), trim_temp, trim_vdd))
-    log = run_deck(directory, "step1_mid_code", channel_deck(trim_header, netlist, mid_code, "current"))
+    log = run_channel(directory, "step1_mid_code", trim_header, netlist, mid_code, "current")
     i_mid, _ = operating_current(log)
 
     # Compute and set the code
@@ -220,14 +259,14 @@ def main():
     progress(f"mid-code current {i_mid:.4f} uA gives code {code}")
 
     # Verify at the trim point
-    log = run_deck(directory, "step3_verify", channel_deck(trim_header, netlist, code, "current"))
+    log = run_channel(directory, "step3_verify", trim_header, netlist, code, "current")
     i_test, _ = operating_current(log)
     verdict = compute_code(directory, i_mid, i_test)
 
     # Measure at the corner with the code held
-    log = run_deck(directory, "corner_current", channel_deck(header, netlist, code, "current"))
+    log = run_channel(directory, "corner_current", header, netlist, code, "current")
     i_opamp, i_total = operating_current(log)
-    log = run_deck(directory, "corner_cmrr", channel_deck(header, netlist, code, "cmrr"))
+    log = run_channel(directory, "corner_cmrr", header, netlist, code, "cmrr")
     gains = parse_figures(log, ["adm", "acm"])
 
     print(f"i_mid_ua = {i_mid:.6g}")

@@ -2,6 +2,7 @@ Supply current settling after a trim code change
 .include cells/afe_channel.sp
 
 .include benches/channel_supplies.sp
+.include benches/modes_normal.sp
 
 * Trim pins through 1k from drivers at the VDDB level, mid code 8 until 10 us, then
 * 10 ns edges to code 0. The control block rewrites the drivers for the step to code 15.
@@ -22,7 +23,7 @@ Celectrode_p source_p in_p 10n
 Relectrode_n source_n in_n 100k
 Celectrode_n source_n in_n 10n
 
-XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 mid_p mid_n afe_channel
+XDUT vdda vddb 0 vref in_p in_n out vcm trim0 trim1 trim2 trim3 settle en mid_p mid_n afe_channel
 XWELLS 0 mid_p vcm mid_n out well_diodes
 Cload out 0 2p
 

@@ -75,7 +75,7 @@ def test_startup_prints_nothing_when_never_settled(tmp_path):
 
 # bench file, driving node, driven node, voltage probe, current probe
 LOOP_BENCHES = [
-    ("loop.sp", "out", "fb", "VPROBE", "IPROBE"),
+    ("out_fb_probe.sp", "out", "fb", "VPROBE", "IPROBE"),
     ("servo.sp", "out", "gate", "Vinj", "Iinj"),
 ]
 
@@ -100,3 +100,52 @@ def test_probe_sees_the_second_pole_leave(tmp_path, bench, driver, driven, vname
     # Without the 10 kOhm the probe load adds no pole, so the margin nears 90 deg
     figures = run_case(tmp_path, known_loop(driver, driven, vname, iname, load="1e-3"), bench)
     assert figures["phase_margin_deg"] == pytest.approx(90.0, abs=1.5)
+
+
+def settle_case(rising, falling):
+    text = (CASES / "known_settle.sp").read_text()
+    return text.replace("RISING", repr(rising)).replace("FALLING", repr(falling))
+
+
+@pytest.mark.parametrize("rising, falling, worse", [(0.003, -0.006, 6.0), (0.006, -0.003, 6.0)])
+def test_settle_takes_the_worse_polarity(tmp_path, rising, falling, worse):
+    figures = run_case(tmp_path, settle_case(rising, falling), "settle.sp")
+    assert figures["error_rising_mv"] == pytest.approx(1000 * rising, abs=0.01)
+    assert figures["error_falling_mv"] == pytest.approx(1000 * falling, abs=0.01)
+    assert figures["settle_error_mv"] == pytest.approx(worse, abs=0.01)
+    assert figures["settled_offset_mv"] == pytest.approx(1.0, abs=0.01)
+
+
+def test_power_down_averages_after_the_settling(tmp_path):
+    figures = run_case(tmp_path, (CASES / "known_power_down.sp").read_text(), "power_down.sp")
+    assert figures["vdda_current_na"] == pytest.approx(10.0, rel=1e-3)
+    assert figures["vddb_current_na"] == pytest.approx(20.0, rel=1e-3)
+    assert figures["power_down_current_na"] == pytest.approx(30.0, rel=1e-3)
+
+
+def test_wake_known_settling(tmp_path):
+    figures = run_case(tmp_path, (CASES / "known_wake.sp").read_text(), "wake.sp")
+    assert figures["wake_startup_us"] == pytest.approx(10 * math.log(100), abs=0.1)
+    assert figures["low_current_na"] == pytest.approx(10.0, rel=1e-2)
+    assert figures["opamp_change_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_wake_prints_nothing_when_never_settled(tmp_path):
+    case = (CASES / "known_wake.sp").read_text().replace("0.5 * (1 - exp", "0.49 * (1 - exp")
+    figures = run_case(tmp_path, case, "wake.sp")
+    assert "wake_startup_us" not in figures
+
+
+def test_switch_conductance_of_known_resistors(tmp_path):
+    figures = run_case(tmp_path, (CASES / "known_conductance.sp").read_text(),
+                       "switch_conductance.sp")
+    assert figures["g_with_ps"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["g_element_ps"] == pytest.approx(0.25, rel=1e-3)
+    assert figures["g_added_ps"] == pytest.approx(0.75, rel=1e-3)
+
+
+def test_release_charge_of_known_edges(tmp_path):
+    figures = run_case(tmp_path, (CASES / "known_release_charge.sp").read_text(),
+                       "release_charge.sp")
+    assert figures["release_charge_fc"] == pytest.approx(-1.0, rel=2e-2)
+    assert figures["uncancelled_charge_fc"] == pytest.approx(2.0, rel=2e-2)

@@ -116,3 +116,30 @@ def test_deck_probing_a_schematic_block_passes(tmp_path):
         "let gm = @m.xdut.xm2a.msky130_fd_pr__pfet_01v8[gm]\n")
     result = run_guard(tmp_path)
     assert result.returncode == 0, result.stderr
+
+
+# A false point that Newton accepted, as the ac bench printed it under mismatch
+FALSE_POINT_LOG = ("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n"
+                   "inp_dc_v = 3.4998705774e-01\n"
+                   "inn_dc_v = 1.2605897651e+01\n"
+                   "out_dc_v = 3.1087701971e+00\n")
+
+
+def test_false_operating_point_fails(tmp_path):
+    (tmp_path / "run.log").write_text(FALSE_POINT_LOG)
+    result = run_guard(tmp_path)
+    print(result.stderr.strip())
+    assert result.returncode != 0
+    assert "inn_dc_v = 12.6059 V" in result.stderr
+
+
+def test_level_at_each_supply_bound_passes(tmp_path):
+    (tmp_path / "run.log").write_text(CLEAN_LOG + "out_dc_v = 1.98\ndc_inp = -0.05\n")
+    assert run_guard(tmp_path).returncode == 0
+
+
+def test_garbled_level_fails(tmp_path):
+    (tmp_path / "run.log").write_text(CLEAN_LOG + "out_dc_v = 0.35x\n")
+    result = run_guard(tmp_path)
+    assert result.returncode != 0
+    assert "not a number" in result.stderr

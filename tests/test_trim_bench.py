@@ -124,3 +124,22 @@ def test_deck_seeding_a_missing_net_fails(tmp_path):
         ".control", "op", 'echo "b_v = $&v(b)"', ".endc", ".end", ""])
     with pytest.raises(trim.BenchError, match="non-existent node"):
         trim.run_deck(tmp_path, "missing_net", deck)
+
+
+def test_rest_near_vcm_passes():
+    trim.check_rest("out_v = 0.352\nvcm_v = 0.350\n")
+
+
+@pytest.mark.parametrize("log", ["out_v = 3.107\nvcm_v = 0.350\n", "out_v = 0.35\nvcm_v = 0.0\n",
+                                 "vcm_v = 0.350\n", "out_v = high\nvcm_v = 0.35\n"])
+def test_false_or_missing_rest_fails(log):
+    with pytest.raises(trim.BenchError):
+        trim.check_rest(log)
+
+
+def test_resolve_deck_sets_gmin_before_the_operating_point():
+    deck = trim.channel_deck(Path("h.spice"), Path("n.spice"), 8, "current", gmin=1e-15)
+    lines = deck.splitlines()
+    assert lines.index("option gmin = 1e-15") == lines.index(".control") + 1
+    assert lines.index("op") == lines.index(".control") + 2
+    assert "option gmin" not in trim.channel_deck(Path("h.spice"), Path("n.spice"), 8, "current")
