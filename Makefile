@@ -1,5 +1,6 @@
 # Elkwood-AFE build and checks
-PYTHON ?= python3
+VENV := build/venv
+PYTHON ?= $(VENV)/bin/python3
 CONFIG := signoff/afe.toml
 CORE_CONFIG := signoff/afe_core.toml
 BIAS_CONFIG := signoff/afe_bias.toml
@@ -16,10 +17,14 @@ TEST_WORKERS ?= 4
 
 all: charts sizing layout
 
-# Install the Python packages the scripts import
-deps:
-	$(PYTHON) -c "import numpy, matplotlib, pytest, xdist" 2>/dev/null || \
-	    $(PYTHON) -m pip install -q -r requirements.txt
+# Install the Python packages the scripts import into a virtual environment, so that a
+# distribution's externally managed python3 is never changed
+deps: $(VENV)/installed
+
+$(VENV)/installed: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/python3 -m pip install -q -r requirements.txt
+	touch $@
 
 # Sweep the kit devices for the gm/ID charts
 charts: build/charts/pfet_01v8.csv
@@ -36,7 +41,7 @@ plots: charts
 	$(PYTHON) sizing/plot_charts.py
 
 # Type out the capacitor array
-cap_array:
+cap_array: | deps
 	$(PYTHON) cells/gen_cap_array.py
 
 # Draw the core, the bias block and the macro, then the macro's LEF abstract.
