@@ -326,6 +326,121 @@ plants.
    over the three corners, on the extracted blocks. Every unit of the
    drawn mirror column is a 0.5 um device, as the schematic's are.
 
+Settle and power-down
+---------------------
+
+SETTLE closes two pfet_01v8_lvt switches of 1 um by 0.35 um across each
+pseudo-resistor, one across each stage in that stage's own well, and EN low
+turns every bias leg off. ``doc/plan_changes.rst`` ("Modes") gives the
+arrangement. The figures below are from the schematic, with ``signoff sim``
+on 2026-12-25, unless a line says otherwise.
+
+Hand analysis. With SETTLE high the inp switches tie inp to VCM and the inn
+switches tie inn to fb, so the op-amp follows VCM and each Cin charges to its
+electrode's level through the electrode. The lvt switch sees VSG = VCM =
+0.35 V at worst, in weak inversion at ss and 0 C, so its current saturates at
+a few nA. A falling 300 mV step leaves inp about 0.19 V below VCM on 14.5 pF,
+2.7 pC to move, so the minimum-width switch needs most of the 1 ms pulse and
+a sample whose threshold sits 2 sigma high does not finish. At 1 um the
+switches carry 2.4 times as much and every sample settles. XS1's gate oxide
+is about 2.8 fF (1 um by 0.35 um at 8 fF/um2), so the 1.62 V release edge can
+put up to 4.5 fC on the middle node's 10 fF. The bench measures 2.4 to
+2.9 fC, because only the part of the swing above the flat-band voltage
+reaches the well.
+
+============================================== =========== =========== ===========
+Figure                                         tt          ss_cold     ff_hot
+============================================== =========== =========== ===========
+Release charge on the middle node, cancelled   -0.06 fC    +0.72 fC    +0.25 fC
+Release charge, cancelling device held         -2.41 fC    -2.57 fC    -2.93 fC
+Conductance of one element, switches off       7.4 fS      0.20 fS     0.73 pS
+Conductance of the element alone               5.1 fS      0.15 fS     0.49 pS
+Settle loop phase margin                       9.1 deg     17.0 deg    10.4 deg
+Settle error, worst of 20 samples              3.73 mV     4.45 mV     3.80 mV
+OUT less VCM after a pulse, 20 samples         -0.50 to    -0.51 to    -0.53 to
+                                               +0.56 mV    +0.51 mV    +1.15 mV
+============================================== =========== =========== ===========
+
+The release charge is the ``release_charge`` bench's figure, taken by a
+source that holds the middle node at VCM, with its sign as the bench prints
+it. The budget is 1 fC either way. The
+conductances are the ``switch_conductance`` bench's, at zero bias with the
+middle node floating on its well diode. At ff and 70 C the switches add
+0.24 pS to the element's 0.49 pS, far over the plan's 0.15 pS a stage: the
+high-pass corner at 70 C rises from 0.283 Hz to 0.397 Hz at ff_hot (limit
+1 Hz) and the noise from 5.04 to 5.22 uVrms (limit 6 uVrms, ``ac`` and
+``noise`` benches). A minimum-width switch adds 0.15 pS and does not settle.
+
+Late error. The released charge spreads through the stages over seconds at
+27 C. ``settle_late`` follows the rising step for 10 s with gear integration
+and 50 us steps. Its 1 ms figures agree with the ``settle`` bench's.
+
+=========== ======== ======== ======== ========
+Corner      1 ms     100 ms   1 s      10 s
+=========== ======== ======== ======== ========
+tt          3.56 mV  5.66 mV  5.53 mV  3.75 mV
+ff_hot      3.11 mV  3.31 mV  -0.11 mV -0.20 mV
+=========== ======== ======== ======== ========
+
+Most of the error at 1 ms and 100 ms is the electrode's own time constant:
+100 kOhm with 10 nF and Cin is 1 ms, so a pulse of 1 ms leaves 37% of the
+last 0.1% of the step still to arrive through Cin. A longer pulse removes it.
+
+Power-down. Without its two fixes the bias block drew 3.5 uA with EN low
+(tt), and with the trickle stack opened but n1 free, 37.7 nA. With both, the
+channel draws 0.017 nA at tt and 0.070 nA at ff_hot (``power_down`` bench,
+I(VDDA) 0.039 nA and I(VDDB) 0.031 nA there, averaged over the last 0.5 ms of
+a 2 ms run because I(VDDA) is still falling at 2 ms). After EN rises the
+bias is within 1% in 11.7 us at tt, 24.3 us at ss_cold and 7.8 us at ff_hot
+(``wake`` bench), and I(VDDA) returns within 0.006% of its value before the
+power-down.
+
+Settle loop
+~~~~~~~~~~~
+
+With SETTLE high the switches put their on-resistance and the input node's
+14.5 pF inside the op-amp's loop, with a zero about 72 times higher, as R9-3
+found. Three ways were tried, each with the ``settle_loop`` bench
+(``benches/settle_loop.sp``), and none meets 45 deg:
+
+1. One minimum pfet_01v8_lvt switch across each element: 9.1 deg at tt,
+   18.6 deg at ss_cold, 10.3 deg at ff_hot. The switches as built (two of
+   1 um across each element) give 9.1, 17.0 and 10.4 deg.
+2. An nfet_01v8 switch driven from VDDB, 0.6 um to 5 um by 0.15 um, whose
+   few kOhm put the pole far above the crossover: 47.1 to 49.4 deg at tt,
+   50.4 to 53.6 deg at ss_cold and 42.1 to 43.8 deg at ff_hot. The op-amp
+   as a follower has only about 44 deg at ff_hot, so no switch reaches 45
+   deg there, and an nfet's diffusions on inn would also need an isolated
+   p-well on the element, which was not drawn.
+3. Cf reset from both plates with OUT opened from fb, the plan's fallback,
+   which leaves no loop. The channel is then released at VCM plus the
+   op-amp's offset times the noise gain, about 72. The offset left after a
+   pulse is -0.53 to +1.15 mV over 20 samples at the three corners, so the
+   fallback would leave up to about 82 mV at OUT against the 10 mV row. It
+   was not built.
+
+The switches of attempt 1 are kept. While SETTLE is high the loop rings at
+about 170 kHz and settles well within the pulse, so ``settle_recovery``
+holds, and ``settle_loop`` stays in ``signoff/pending`` with its best figure.
+A follower margin of 45 deg needs an op-amp change (more Cc while SETTLE is
+high, or a stronger output stage), which would move the locked rows.
+
+False operating points with the switches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the switches in, 4 of 20 mismatch samples of the ``ac`` bench at tt
+found a DC point with inn at 12.6 V, the inn element's middle node at 17 V and
+OUT at 3.1 V. There the switch's model carries 104 uA at a body bias of
+-13.8 V, and at reltol 3e-3 a 17 V node converges within 50 mV. A reltol of
+1e-3 removed every false point at tt but stalled Newton at ss and 0 C even
+without mismatch. Lowering abstol, vntol, more gmin or source steps, and
+``noopiter`` each only moved the failures between samples. The benches keep
+reltol 3e-3 and defend against the false point instead: ``op_guard.py`` fails
+a run whose printed DC node levels leave -0.3 V to 2.3 V, the trim bench
+solves a stalled or false point again with gmin at 1e-15 S, and the settle
+bench starts from a supply ramp rather than a DC point. Seeding the mirror
+gate removed a zero-current bias point that a stalled cold run had found.
+
 Model
 -----
 

@@ -530,9 +530,10 @@ Review of the whole-macro and modes plan
 ----------------------------------------
 
 The plan's sections on the whole macro and on the settle and power-down modes
-were reviewed before either was built. R9-1 concerns the macro and is
-repaired here. R9-2 to R9-5 concern the modes, which are not built yet, and
-stay open until they are.
+were reviewed before either was built. R9-1 concerns the macro. R9-2 to
+R9-5 concern the modes, and each is covered by a row or a bench of
+``signoff/afe.toml``. The figures are from ``signoff run signoff/afe.toml``
+on 2026-12-25 (extracted blocks) unless a line says otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -566,24 +567,127 @@ stay open until they are.
    * - R9-2
      - Power-down current is set by the start-up circuit's waiting state.
      - product failure
-     - Open: EN is not built yet.
-     - Open until the modes are built (``power_down_current``,
-       ``wake_startup``).
+     - EN low pulls the bias core's mirror gate to VDDB, opens the trickle
+       stack at its output and pulls the servo's n1 to VSS, and the core
+       pulls ibias to VDDA. With neither fix the bias block drew 3.5 uA at
+       tt, and with the trickle stack opened but n1 free 37.7 nA
+       (schematic).
+     - Exists: ``power_down_current``, 0.066 nA at worst (ff_hot), and
+       ``wake_startup``, 25.8 us at worst (ss_cold).
    * - R9-3
      - The op-amp's loop with SETTLE high is a second feedback amplifier.
      - blocks rows
-     - Open: SETTLE is not built yet.
-     - Open until the modes are built (``settle_loop``).
+     - Not repaired. Three ways were tried (design notes, "Settle loop"): the
+       lvt switches give 9.1 to 18.6 deg, a near-ideal switch 43.8 deg at
+       ff_hot because the op-amp as a follower has no more, and the reset of
+       both plates of Cf would multiply the op-amp's offset by about 72 (up
+       to about 82 mV at OUT). The switches are kept, and the loop rings but
+       settles within the pulse.
+     - Exists: ``settle_loop``, missed at 9.67 deg (tt) and listed in
+       ``signoff/pending``; ``settle_recovery`` with 20 samples.
    * - R9-4
      - The off settle switch adds conductance across each element.
      - risks a row
-     - Open: SETTLE is not built yet.
-     - Open until the modes are built (a conductance deck at ff and 70 C).
+     - Two switches, one across each stage in that stage's own well, so each
+       junction lies across one stage. Budget missed: the switches add
+       0.24 pS to an element of 0.49 pS at ff and 70 C (schematic,
+       ``switch_conductance``), against 0.15 pS a stage. A minimum-width
+       switch adds 0.15 pS but leaves a mismatch sample unsettled at ss_cold.
+     - Exists: ``high_pass_corner``, 0.387 Hz at ff_hot and 70 C; ``noise``,
+       5.20 uVrms at ff_hot. ``switch_conductance`` bench figure in the design
+       notes.
    * - R9-5
      - The release edge puts charge on the element's middle node.
      - risks a row
-     - Open: SETTLE is not built yet.
-     - Open until the modes are built (``settle_recovery``).
+     - A standard-Vt pfet_01v8 of 1 um by 0.25 um with every terminal on the
+       middle node, driven by the opposite edge, cancels XS1's charge to
+       0.72 fC or less (2.4 to 2.9 fC without it, schematic,
+       ``release_charge``). XS3's charge goes to the low-impedance end.
+     - Exists: ``settle_recovery``, 5.28 mV at worst over 20 samples
+       (ss_cold), and the 10 s ``settle_late`` runs at tt and ff_hot in the
+       design notes (5.7 mV at most, schematic).
+
+Review of the modes changes
+---------------------------
+
+The changes that building the modes made to the plan (``doc/plan_changes.rst``,
+"Modes") were reviewed after the first cut, by a reviewer who had no part in
+them and who read only the specification, the plan, the earlier findings and
+those changes. It ran single-device decks of the kit with seeded mismatch,
+and for R14-1 and R14-2 a behavioural op-amp fitted to the follower margin
+that the changes quote, so those two rest on a fitted model. It ran no
+project bench or signoff.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14-1
+     - The settle loop's margin was quoted at tt only. In the fitted model
+       ff is worse (7.3 deg, and -4.3 to +3.2 deg with other fits), and each
+       pF on OUT costs about 1.5 deg, so the second stage's 6.6 pF could make
+       the loop oscillate while SETTLE is high.
+     - risks a row
+     - None in this stage: the transistors give 9.7 deg (tt), 17.0 deg
+       (ss_cold) and 10.6 deg (ff_hot) on the extracted blocks, positive at
+       every corner, and ``settle_recovery`` holds at ff_hot. The load of the
+       second stage belongs to that stage's work.
+     - Exists: ``settle_loop`` at every corner. Not run: the crossings and
+       a load beyond the 2 pF of the benches.
+   * - R14-2
+     - No switch or op-amp speed reaches 45 deg: before any op-amp lag the
+       feedback factor (1 + s R Cf) / (1 + s R (C + Cf)) leaves at most
+       13.4 deg for 14.3 pF and 0.2 pF, and the switches' spread crosses that
+       minimum at some corner.
+     - blocks a row
+     - The analysis is added to the three recorded attempts, and
+       ``settle_loop`` keeps ``out_of_reach`` with those records; it stays
+       printed as unmet with its best figure and in ``signoff/pending``.
+     - Exists: ``settle_loop``; the design notes, "Settle loop".
+   * - R14-3
+     - XS1's diffusion on a adds about three times the conductance budget
+       across stage 1, and the element's rise depends on the drawn well.
+     - costs margin
+     - The well diodes take the drawn wells' area and perimeter (14.89 um2,
+       16.90 um for stage 1; 13.14 um2, 16.90 um for stage 2). The added
+       conductance is measured, 0.24 pS on 0.49 pS at ff and 70 C, and
+       carried in the budgets: 0.387 Hz and 5.20 uVrms at ff_hot.
+     - Exists: ``high_pass_corner``, ``noise``; ``switch_conductance`` in
+       the design notes.
+   * - R14-4
+     - At 70 C each pulse clears the leakage drop across the elements, which
+       returns over about two minutes, and its side-to-side part does not
+       cancel (sigma 8 mV, worst 17.9 mV at OUT in 50 pairs in the fitted
+       model). A late reading against a reference taken right after the
+       first pulse sees it return.
+     - false result
+     - ``settle_recovery`` takes its reference and its reading each 1 ms
+       after a pulse, so the returning drop cancels there. The datasheet
+       states the drift after a pulse at 70 C.
+     - Exists: ``settle_recovery`` with 20 samples. Not run: a late reading
+       with mismatch samples (the 10 s ``settle_late`` runs have none).
+   * - R14-5
+     - From power-up or a wake the input nodes start at 0 V and VCM arrives
+       only once the bias has started, so a first pulse of 1 ms leaves more
+       than 0.1 mV on inp in 58 of 200 samples at ss_cold, and the settle
+       bench, which started its inputs at VCM, did not see it.
+     - costs margin
+     - The host's pulse after power-up or EN rising is 2 ms, and the settle
+       bench powers up from 0 V with a first pulse of 2 ms.
+     - Exists: ``settle_recovery`` (4.57 mV at worst on the schematic with
+       the 2 ms first pulse).
+
+The reviewer also worked these cases and found that they hold: the release
+charge within 1 fC over 11 corner and temperature pairs and three supplies;
+no junction forward biased at rest; step recovery within the 1 ms pulse at
+ss_cold over 200 samples from a 300 mV falling step; ringing at about 9 deg
+that decays in 8 us to 20 us; power-down states with no static path (by
+inspection); and the guard against a false point at 12 V.
 
 Repairs from the review of the second landing
 ---------------------------------------------

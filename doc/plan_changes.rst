@@ -207,3 +207,67 @@ which reaches past the trim range at both ends, and each DAC segment at
 die is then read at 0, 13.5, 27, 48.5 and 70 C and at 1.62, 1.8 and 1.98 V.
 An escape (a die that passes the check and leaves the 8% window) fails the
 bench unless ``model/trim_misses.txt`` lists it with a reason.
+
+Modes
+-----
+
+Building the settle and power-down modes changed the plan's "Modes" section
+in the places below. The figures are from the schematic.
+
+Settle switches. The plan put one switch across each element, a to b, with
+its diffusions in a well of the element. That switch's body is the stage 1
+well, which floats on the middle node. In one of 20 mismatch samples at
+ss_cold the middle node sat 0.12 V above both ends after power-up, and the
+switch, with VSG = VCM and that reverse body bias, had not pulled inp back to
+VCM 1 ms after a falling step (56 mV of error at OUT). Each element now has
+two switches, one across each stage and each in that stage's own well: XS1
+from a to m in stage 1's well, XS3 from m to b in stage 2's well. SETTLE then
+resets the middle node too, and each switch's body sits at one of its own
+terminals. Every junction on a and m still sits at zero bias at rest, and
+each switch's junctions lie across one stage only. Both are
+pfet_01v8_lvt 1 um by 0.35 um, because the minimum width still left one
+ss_cold sample unsettled. The gate line is driven low from VDDB by a static
+inverter while SETTLE is high.
+
+Release charge. The release edge lifts the stage 1 well through XS1's
+gate-to-well capacitance by 2.4 to 2.9 fC. A cancelling device with every
+terminal on the middle node, driven by the opposite edge one inverter later,
+takes it back. An lvt cancelling device over-cancelled, because at VSG = VCM
+its own inversion charge also lands on the well while the switch's channel
+charge goes to a and b. A standard-Vt pfet_01v8 of 1 um by 0.25 um stays out
+of inversion and leaves 0.06 to 0.72 fC (``release_charge`` bench). XS3's
+charge goes to b, a low-impedance node.
+
+Settle loop. With SETTLE high the op-amp is a follower through the switches'
+on-resistance and the input node's 14.5 pF, and its phase margin is 9.1 deg
+at tt (``settle_loop`` bench). No switch can hold 45 deg, because the op-amp
+as a follower through an ideal switch has only 43.8 deg at ff_hot. The
+plan's fallback, Cf reset from both plates with OUT opened from fb, leaves no
+loop but releases the channel at VCM plus the op-amp's offset times the noise
+gain of about 72, where the switches release it at VCM plus the offset: over
+20 samples the offset after settling is -0.53 to +1.15 mV, so the fallback
+would leave up to 82 mV of error against the 10 mV row. The switches are
+therefore kept, the loop rings while SETTLE is high and settles well within
+the pulse, and ``settle_loop`` stays unmet in ``signoff/pending``.
+
+Settle bench. The settle bench does not start from a DC solution. It powers
+the channel up from 0 V on a 10 us supply ramp with EN high, gives a first
+2 ms pulse, as the host does after EN rises, and takes OUT's reference before
+the step. A first pulse of 1 ms leaves the input nodes short of VCM in some
+mismatch samples at ss_cold, because they start at 0 V and VCM arrives only
+once the bias has started, so the host's pulse after power-up or EN rising is
+2 ms. The TOhm nodes with the switches in let Newton stall or settle on a
+false point under mismatch, and the pulse sets those nodes in any case.
+
+Operating points. A false point with an input node at 12 V passes ngspice's
+convergence test at reltol 3e-3, and a reltol of 1e-3 stalls Newton at 0 C.
+The benches keep reltol 3e-3, ``benches/op_guard.py`` fails any printed DC
+node level outside -0.3 V to 2.3 V, and the trim bench solves a stalled or
+false point again with gmin at 1e-15 S, as the model bench already does for
+its current table. Each bench that opens the servo loop seeds the mirror
+gate too.
+
+Power-down. EN low pulls the bias core's mirror gate to VDDB (every mirror
+leg off), opens the trickle stack at its output, pulls the servo's n1 to VSS
+and pulls the op-amp's ibias to VDDA. The mode buffers (``cells/mode_buf.sp``)
+sit in ``afe_bias`` on VDDB and drive the core's gate lines.

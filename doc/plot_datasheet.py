@@ -35,7 +35,12 @@ BENCHES = {
     "noise": ("input_noise_density.txt", ("frequency", "inoise_spectrum")),
     "code_sweep": ("current_vs_code.txt", ("code", "opamp_current_ua")),
     "channel": ("tone_transient.txt", ("time", "v(out)", "vdiff", "v(vcm)")),
+    "settle": ("settle_falling.txt", ("time", "v(out)")),
 }
+
+# Settle pulses and the electrode step of the settle bench, s
+SETTLE_PULSES = ((0.0, 2e-3), (3e-3, 4e-3))
+STEP_TIME = 3e-3
 
 
 class DatasheetError(Exception):
@@ -98,7 +103,7 @@ def run_bench(bench):
     out = RUN_ROOT / bench
     if (ROOT / out).exists():
         shutil.rmtree(ROOT / out)
-    command = ["signoff", "sim", CONFIG, bench, "--out", str(out)]
+    command = ["signoff", "sim", CONFIG, bench, "--samples", "0", "--out", str(out)]
     progress(f"running {' '.join(command)}")
     result = subprocess.run(command, cwd=ROOT)
     if result.returncode != 0:
@@ -207,11 +212,29 @@ def plot_tone(data, kind):
     save(figure, "tone_transient.png")
 
 
+def plot_settle(data, kind):
+    figure, axis = new_axes()
+    for number, (start, stop) in enumerate(SETTLE_PULSES):
+        axis.axvspan(start * 1e3, stop * 1e3, color="0.88",
+                     label="SETTLE high" if number == 0 else None)
+    axis.axvline(STEP_TIME * 1e3, color="0.4", linestyle=":", label="\u2212300 mV electrode step")
+    for corner, curve in data.items():
+        axis.plot(curve["time"] * 1e3, curve["v(out)"], color=COLOURS[corner], label=corner)
+    axis.set_xlabel("Time (ms)")
+    axis.set_ylabel("OUT (V)")
+    axis.set_ylim(-0.05, 0.6)
+    axis.set_title("Power-up, settle pulse, falling electrode step and a second pulse\n"
+                   f"{source_line(kind, 'settle')}", fontsize=10)
+    axis.legend(fontsize=8, loc="upper right")
+    save(figure, "settle_transient.png")
+
+
 PLOTS = {
     "ac": plot_gain,
     "noise": plot_noise,
     "code_sweep": plot_current,
     "channel": plot_tone,
+    "settle": plot_settle,
 }
 
 

@@ -1,6 +1,6 @@
 # Elkwood-AFE datasheet
 
-Elkwood-AFE is one ECG/EEG input channel for a wearable monitoring chip, delivered as a hard macro on SKY130. It amplifies the difference between two electrodes by 50 (34 dB) from below 0.3 Hz to above 11 kHz, with at most 6 uVrms of input noise from 1 Hz to 1 kHz, and draws about 12.4 uA from a 1.62 V to 1.98 V supply over 0 to 70 C. The op-amp's bias current is trimmed in production by a 4-bit code, and this datasheet gives the tester's procedure.
+Elkwood-AFE is one ECG/EEG input channel for a wearable monitoring chip, delivered as a hard macro on SKY130. It amplifies the difference between two electrodes by 50 (34 dB) from below 0.4 Hz to above 11 kHz, with at most 6 uVrms of input noise from 1 Hz to 1 kHz, and draws about 12.4 uA from a 1.62 V to 1.98 V supply over 0 to 70 C. The op-amp's bias current is trimmed in production by a 4-bit code, and this datasheet gives the tester's procedure.
 
 The channel is a capacitive-feedback amplifier. Each electrode drives a 10 pF MIM input capacitor, a 200 fF feedback capacitor sets the gain, and pseudo-resistors of series pfet_01v8 stages close the DC loop. A two-stage Miller op-amp with a pfet_01v8 input pair, sized by the gm/ID method, sits inside. A servo bias generator forces the 0.5 V reference across a res_high_po resistor, and its current reaches the op-amp through the trim DAC. The input and output rest at VCM = 0.7 x VREF = 0.35 V.
 
@@ -36,6 +36,8 @@ The edge and metal of each pin are in "Area and layout" below.
 | OUT | output | VCM + 50 (IN_P - IN_N), for a 2 pF sampling capacitor |
 | VCM | output | 0.35 V, 0.7 x VREF. Leave it unloaded, or load it only with high-impedance inputs |
 | TRIM0 to TRIM3 | input | Bias trim code, TRIM3 the most significant bit, static CMOS levels referred to VDDB |
+| SETTLE | input | Asserted high: resets the input nodes to VCM through the settle switches. Static CMOS level referred to VDDB |
+| EN | input | Asserted high: powers the channel up. Low: every bias leg off, VCM and OUT fall towards VSS. Static CMOS level referred to VDDB |
 | MID_P, MID_N | none | The pseudo-resistors' middle nodes, for simulation only. Leave them open |
 
 ## Operating conditions
@@ -48,6 +50,7 @@ The edge and metal of each pin are in "Area and layout" below.
 | Electrode model used for every figure | 100 kOhm parallel 10 nF in series with each input |
 | Load on OUT | 2 pF |
 | Trim code | set once in production, then held |
+| EN, SETTLE in normal operation | EN high, SETTLE low |
 
 ## Electrical characteristics
 
@@ -57,25 +60,26 @@ Three runs of 2026-12-25 made the figures:
 
 - **Extracted blocks**: `signoff run signoff/afe.toml`. The core (op-amp, capacitor array and both pseudo-resistors) and the bias block (bias generator, trim DAC and VCM network) are each Magic's extracted netlist of the drawn layout, with its wiring capacitance. The pseudo-resistors' well diodes stay schematic beside them, because Magic extracts no well junction.
 - **Flat macro**: `signoff run signoff/afe_channel.toml`, the whole macro extracted as one cell, for the gain at 100 Hz.
-- **Schematic**: `signoff sim signoff/afe.toml ac noise loop servo channel trim startup model --schematic`, with every block as its hand-written netlist.
+- **Schematic**: `signoff sim signoff/afe.toml ac noise loop servo channel trim startup settle settle_loop power_down wake model --schematic`, with every block as its hand-written netlist.
 
 | Parameter | Limit | Schematic | Extracted blocks |
 |---|---|---|---|
-| Gain at 100 Hz, mid code | 33 dB to 35 dB | 33.95 dB (ff_hot) | 33.90 dB (ff_hot); flat macro 33.91 dB (ff_hot) |
+| Gain at 100 Hz, mid code | 33 dB to 35 dB | 33.95 dB (ff_hot) | 33.90 dB (ff_hot); flat macro 33.90 dB (ff_hot) |
 | Upper -3 dB corner | 1 kHz or more | 12.0 kHz (ss_cold) | 11.4 kHz (ss_cold) |
-| High-pass corner, at 0 C and 70 C | 1 Hz or less | 0.283 Hz (ff_hot, 70 C) | 0.276 Hz (ff_hot, 70 C) |
-| Input noise, 1 Hz to 1 kHz | 6 uVrms or less | 5.04 uVrms (ff_hot) | 5.04 uVrms (ff_hot) |
-| Input noise, stretch goal | 4 uVrms or less | missed, 5.04 uVrms (ff_hot) | missed, 5.04 uVrms (ff_hot) |
-| Loop phase margin | 55 deg or more | 89.1 deg (ff_hot) | 89.3 deg (ff_hot) |
-| Bias servo phase margin | 55 deg or more | 75.7 deg (ff_hot) | 74.5 deg (tt) |
-| Bias start-up after a 1 us or 1 ms supply ramp | 100 us or less | 24.1 us (ss_cold, 1 us) | 25.2 us (ss_cold, 1 us) |
+| High-pass corner, at 0 C and 70 C | 1 Hz or less | 0.397 Hz (ff_hot, 70 C) | 0.387 Hz (ff_hot, 70 C) |
+| Input noise, 1 Hz to 1 kHz | 6 uVrms or less | 5.22 uVrms (ff_hot) | 5.20 uVrms (ff_hot) |
+| Input noise, stretch goal | 4 uVrms or less | missed, 5.22 uVrms (ff_hot) | missed, 5.20 uVrms (ff_hot) |
+| Loop phase margin | 55 deg or more | 89.1 deg (ff_hot) | 89.2 deg (ff_hot) |
+| Bias servo phase margin | 55 deg or more | 75.7 deg (ff_hot) | 74.2 deg (tt) |
+| Bias start-up after a 1 us or 1 ms supply ramp | 100 us or less | 25.0 us (ss_cold, 1 us) | 26.1 us (ss_cold, 1 us) |
 | Op-amp current I(VDDA) after trim | 9.2 uA to 10.8 uA | 9.66 uA (ff_hot) | 9.66 uA (ff_hot) |
 | Total supply current after trim | 25 uA or less (tt) | 12.37 uA (tt) | 12.38 uA (tt) |
-| CMRR at 50 Hz, matched electrodes, worst of 20 mismatch samples | 60 dB or more | 75.6 dB (ff_hot) | 74.7 dB (tt) |
-| Gain of a 100 Hz tone in transient | 33 dB to 35 dB | 33.95 dB (ff_hot) | 33.89 dB (ff_hot) |
-| Model gain less transistor gain at 100 Hz | within 0.5 dB | +0.047 dB (ff_hot) | +0.069 dB (ff_hot) |
+| CMRR at 50 Hz, matched electrodes, worst of 20 mismatch samples | 60 dB or more | 76.2 dB (ff_hot) | 74.0 dB (tt) |
+| Gain of a 100 Hz tone in transient | 33 dB to 35 dB | 33.94 dB (ff_hot) | 33.89 dB (ff_hot) |
+| Model gain less transistor gain at 100 Hz | within 0.5 dB | +0.047 dB (ff_hot) | +0.071 dB (ff_hot) |
+| OUT's rest level against VCM at 70 C (project row) | 20 mV or less | 0.087 mV (tt) | EXT_REST |
 
-The noise row is an estimate from `.noise` with noiseless electrodes. The pseudo-resistors' own noise, which BSIM4 does not show, is added from their measured conductance (0.19 uVrms at tt, 1.93 uVrms at ff_hot). At tt the noise is 4.11 uVrms on the schematic and 4.15 uVrms on the extracted blocks, so the 4 uVrms stretch goal is met only at ss_cold.
+The noise row is an estimate from `.noise` with noiseless electrodes. The pseudo-resistors' own noise, which BSIM4 does not show, is added from their measured conductance, the settle switches included (0.23 uVrms at tt, 2.29 uVrms at ff_hot, extracted blocks). At tt the noise is 4.11 uVrms on the schematic and 4.16 uVrms on the extracted blocks, so the 4 uVrms stretch goal is met only at ss_cold.
 
 ## Typical performance curves
 
@@ -96,6 +100,38 @@ I(VDDA) against the trim code, each corner's code swept at its own temperature a
 ![100 Hz tone](tone_transient.png)
 
 OUT and 50 times the differential input for a 1 mV, 100 Hz tone with a 300 mV electrode offset at tt (`channel` bench).
+
+## Settle and power-down
+
+Two static pins referred to VDDB control the channel. In normal operation EN is high and SETTLE is low, and every figure above is taken there.
+
+While SETTLE is high, two switches across each pseudo-resistor (one across each of its stages) tie the non-inverting input node to VCM and the inverting input node to OUT, so the op-amp follows VCM and each input capacitor charges to its electrode's DC level through the electrode. When SETTLE falls, the channel is at rest again, with OUT at VCM plus the op-amp's offset. The switches are pfet_01v8_lvt devices whose diffusions lie in the pseudo-resistors' own wells, so at rest every junction on the input nodes sits at zero bias.
+
+While EN is low, the bias generator, the trim DAC, the VCM network and the op-amp carry no current, and VCM, OUT and the input nodes lose their rest levels. When EN rises, the bias starts as it does after a supply ramp.
+
+### Host sequences
+
+| Event | What the host does |
+|---|---|
+| Power-up, or EN rising | Hold SETTLE high from EN's rising edge for at least 2 ms. The bias is within 1% of its final value within 26 us, and the pulse then brings the input nodes from wherever power-down left them to VCM |
+| Electrode step, lead-off and lead-on, or an overload (OUT outside the window that the application allows) | Pulse SETTLE high for 1 ms. Use a longer pulse where the electrode's own time constant is near 1 ms or more, because the last part of the step then still arrives through the input capacitor after the pulse |
+| Power-down | Drive EN low. SETTLE may stay low |
+| Trim | The tester holds EN high and SETTLE low |
+
+| Mode figure | Limit (project's row) | Schematic | Extracted blocks |
+|---|---|---|---|
+| OUT 1 ms after a 1 ms pulse that starts with a 300 mV electrode step, against OUT before the step, worst of both polarities and 20 mismatch samples | 10 mV or less (`settle_recovery`) | 4.58 mV (ss_cold) | 5.28 mV (ss_cold) |
+| Supply current I(VDDA) + I(VDDB) with EN low, from a transient | 100 nA or less (`power_down_current`) | 0.070 nA (ff_hot) | 0.066 nA (ff_hot) |
+| Bias within 1% after EN rises | 100 us or less (`wake_startup`) | 24.5 us (ss_cold) | 25.8 us (ss_cold) |
+| Op-amp loop phase margin while SETTLE is high | 45 deg or more (`settle_loop`) | missed, 9.1 deg (tt) | missed, 9.7 deg (tt) |
+
+The schematic figures come from `signoff sim signoff/afe.toml settle power_down wake settle_loop --schematic` and the extracted ones from `signoff run signoff/afe.toml`, both on 2026-12-25. OUT after a pulse sits within -0.53 mV to +1.15 mV of VCM over the 20 samples at every corner (schematic). The error 1 ms after the pulse is mostly the electrode's own settling: over 10 s it stays within 5.7 mV at tt and falls to -0.2 mV at ff_hot (`settle_late`, schematic), as the released charge spreads and the high-pass corner restores the rest level.
+
+![Settle pulse](settle_transient.png)
+
+OUT through power-up from 0 V, a first settle pulse of 2 ms, a falling 300 mV electrode step at 3 ms and a second pulse of 1 ms at the three corners (`settle` bench). The falling step is the slower polarity for the switches.
+
+While SETTLE is high the op-amp is a follower through the switches, with a phase margin of 9 to 17 deg. It rings at about 170 kHz and settles well within the pulse, but it has far less margin than the specification's other loops.
 
 ## Input range and supply rejection
 
@@ -173,27 +209,29 @@ A leak through a junction is worse. One that grows as an n-well diode does reach
 
 ## Behavioural model
 
-`model/afe_channel.sv` is a real-number SystemVerilog model of the channel with the macro's pins (VDDA, VDDB, VSS, VREF, IN_P, IN_N, OUT and VCM as `real`, TRIM0 to TRIM3 as `logic`). It computes the closed-loop response from the node equations of the two input nodes and the op-amp's open loop, then runs the differential input through one high-pass and one low-pass pole at the corners it finds, and clips OUT to the output swing. It adds input-referred noise from a seeded generator (a white floor, flicker from thirteen one-pole sections, and the pseudo-resistors' 1/f^2 term), and it gives I(VDDA) and I(VDDB) for the trim code, temperature and supply.
+`model/afe_channel.sv` is a real-number SystemVerilog model of the channel with the macro's pins (VDDA, VDDB, VSS, VREF, IN_P, IN_N, OUT and VCM as `real`, TRIM0 to TRIM3, SETTLE and EN as `logic`). SETTLE high holds its high-pass state at rest, so OUT returns to VCM, and EN low sets OUT and VCM to VSS and its supply currents to their power-down value (20 nA in all); the high-pass state starts from rest when EN rises. Its self-checking bench tests both pins. It computes the closed-loop response from the node equations of the two input nodes and the op-amp's open loop, then runs the differential input through one high-pass and one low-pass pole at the corners it finds, and clips OUT to the output swing. It adds input-referred noise from a seeded generator (a white floor, flicker from thirteen one-pole sections, and the pseudo-resistors' 1/f^2 term), and it gives I(VDDA) and I(VDDB) for the trim code, temperature and supply.
 
 Its parameters are the package `afe_corner_pkg`, which `benches/model.py` writes for each corner from block runs on the same netlist: the capacitor counts and parasitics read from the netlist with one simulated unit, the op-amp's open loop, the pair's capacitance and the pseudo-resistors' conductance in place, the op-amp's input noise, and the supply currents at codes 0, 1, 2, 4 and 8 at 0, 27 and 70 C and 1.62, 1.8 and 1.98 V. `tests/cases/afe_corner_pkg_tt.sv` is a tt package that the bench wrote on the extracted core before the bias block was drawn, kept as a test input. A testbench sets the die's temperature with `dut.temperature_c`, and may set `process_scale`, `segment_error[0:3]` and `vdda_leak_a` for trim studies.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Gain at 100 Hz, transistors | 33.907 dB | 33.914 dB | 33.897 dB |
-| Gain at 100 Hz, model (tone in Icarus) | 33.967 dB | 33.968 dB | 33.966 dB |
-| Model less transistors | +0.060 dB | +0.054 dB | +0.069 dB |
-| High-pass corner at the corner's temperature, model (transistors) | 3.50 mHz (3.50 mHz) | 92.7 uHz (116 uHz) | 0.278 Hz (0.276 Hz) |
-| Upper -3 dB corner, model (transistors) | 12.6 kHz (12.7 kHz) | 11.3 kHz (11.4 kHz) | 14.1 kHz (14.3 kHz) |
-| Input noise, 1 Hz to 1 kHz, model (transistors) | 4.11 uVrms (4.15) | 3.94 uVrms (3.98) | 4.90 uVrms (5.04) |
+| Gain at 100 Hz, transistors | 33.904 dB | 33.912 dB | 33.895 dB |
+| Gain at 100 Hz, model (tone in Icarus) | 33.967 dB | 33.969 dB | 33.966 dB |
+| Model less transistors | +0.063 dB | +0.057 dB | +0.071 dB |
+| High-pass corner at the corner's temperature, model (transistors) | 5.10 mHz (5.12 mHz) | 107 uHz (171 uHz) | 0.392 Hz (0.387 Hz) |
+| Upper -3 dB corner, model (transistors) | 12.6 kHz (12.7 kHz) | 11.3 kHz (11.4 kHz) | 14.1 kHz (14.9 kHz) |
+| Input noise, 1 Hz to 1 kHz, model (transistors) | 4.11 uVrms (4.16) | 3.94 uVrms (3.98) | 5.07 uVrms (5.20) |
 | Trim code, model (transistors) | 8 (8) | 12 (12) | 4 (4) |
-| I(VDDA) after trim at the corner, model (transistors) | 9.906 uA (9.906) | 10.161 uA (10.153) | 9.660 uA (9.660) |
-| Largest current error between table points | 0.058% | 0.069% | 0.056% |
+| I(VDDA) after trim at the corner, model (transistors) | 9.906 uA (9.906) | 10.162 uA (10.155) | 9.660 uA (9.660) |
+| Largest current error between table points | 0.040% | 0.077% | 0.048% |
 
 The figures are the `model` bench's at each corner in the extracted-blocks run above (the transistor figures in brackets are from the same run's benches). The model's gain comes from a 100 Hz tone through the model in Icarus, and the transistor gain from an AC run of the whole channel in the same `model` bench. The two project rows `model_trim_current` (the model's trimmed current against the transistors' at the same code, within 1%) and `model_gain_window` (the model's own gain within 33 dB to 35 dB) hold at every corner. The model's upper corner and noise are printed for comparison and gate nothing.
 
 ## Limitations
 
-- **Recovery after an electrode step.** A 300 mV step drives the output to a rail, and the pseudo-resistors must then move about 3 pC. After a rising step the output is back within 50 mV of rest in 1.75 s at tt and in 103 s at 0 C. A falling step is far slower, because the element conducts about ten times less in that polarity: 710 s at tt, and not back within 3000 s at 0 C (`recovery` bench, schematic, 2026-12-25).
+- **Recovery without a settle pulse.** A 300 mV step drives the output to a rail, and the pseudo-resistors must then move about 3 pC. Without a settle pulse the output is back within 50 mV of rest after a rising step in 1.75 s at tt and in 103 s at 0 C. A falling step is far slower, because the element conducts about ten times less in that polarity: 710 s at tt, and not back within 3000 s at 0 C (`recovery` bench, schematic, 2026-12-25, before the settle switches were added). Use SETTLE after every step.
+- **Settle loop margin.** While SETTLE is high the op-amp's loop has 9 to 17 deg of phase margin (the project's row asks 45 deg). The loop rings but settles within the pulse at every corner and mismatch sample simulated.
+- **Switch leakage at 70 C.** The off settle switches add about 0.24 pS to each pseudo-resistor at ff and 70 C, which raises the high-pass corner there from 0.28 Hz to 0.39 Hz and the noise by about 0.16 uVrms (extracted blocks). At 70 C the pseudo-resistors' own leakage also moves the input nodes' rest level, and after a settle pulse that level returns over about two minutes, so OUT can drift by up to about 18 mV in that time with mismatch (the design review's estimate, not simulated here).
 - **Input range.** A differential input beyond about 5.5 mV peak clips the output, so the channel suits ECG and EEG but not large artefacts.
 - **Leak screen.** Codes 6 to 10 are not screened for a constant leak on VDDA, and a leak that grows as a junction does is not screened at any code.
 - **Noise stretch goal.** 4 uVrms is met only at ss_cold.
@@ -221,6 +259,8 @@ The capacitor array is on the west side, with the input units interleaved about 
 | TRIM1 | south | met2 | x 319.74 to 320.14 |
 | TRIM2 | south | met2 | x 329.40 to 329.80 |
 | TRIM3 | south | met2 | x 339.06 to 339.46 |
+| SETTLE | south | met2 | x 348.33 to 348.73 |
+| EN | south | met2 | x 349.83 to 350.23 |
 | VSS | south | met2 | x 14.5 to 15.5 |
 
 MID_P and MID_N carry the pseudo-resistors' middle nodes to the well diodes that every simulation puts beside the macro, because Magic extracts no well junction. Leave them open. Keep signal and supply routing off the macro, which uses metal1 to metal4: the MIM capacitors use metal3 and metal4 over most of the array and the bias block.
