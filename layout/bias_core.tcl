@@ -2,27 +2,6 @@
 
 source [file join [file dirname [info script]] wiring.tcl]
 
-# Place a device by the centre of its channel
-proc bias_core_place {device x y} {
-    lassign $device cell shift
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent $x [expr {$y + $shift}]
-}
-
-# Paint a tap strip up to metal1. The contact stops 0.15 um short of the strip's ends.
-proc bias_core_tap {kind x1 y1 x2 y2} {
-    lassign [dict get {n {nsd nsc} p {psd psc}} $kind] diffusion contact
-    if {$x2 - $x1 > $y2 - $y1} {
-        set inner [list [expr {$x1 + 30}] $y1 [expr {$x2 - 30}] $y2]
-    } else {
-        set inner [list $x1 [expr {$y1 + 30}] $x2 [expr {$y2 - 30}]]
-    }
-    wiring_paint $diffusion $x1 $y1 $x2 $y2
-    wiring_paint locali $x1 $y1 $x2 $y2
-    wiring_paint $contact {*}$inner
-    wiring_contact mcon {*}$inner
-}
-
 # Join the pads of a run of rows on one side
 proc bias_core_join {x1 x2 low high half} {
     wiring_paint metal1 $x1 [expr {$low - $half}] $x2 [expr {$high + $half}]
@@ -86,7 +65,7 @@ proc draw_bias_core {} {
 
     # Draw the well and its tap on the left, under the vdd strip
     wiring_paint nwell 104 150 1194 [expr {$top_row + 150}]
-    bias_core_tap n 140 200 174 [expr {$top_row + 94}]
+    wiring_tap_strip n 140 200 174 [expr {$top_row + 94}]
     wiring_paint metal1 120 20 [lindex $left_pad 0] [expr {$top_row + 137}]
 
     # Place the units
@@ -98,7 +77,7 @@ proc draw_bias_core {} {
         } else {
             set device $unit
         }
-        bias_core_place $device $column_x $y
+        wiring_device $device $column_x $y
     }
 
     # Join the gates of the 24 active units into one plate
@@ -157,14 +136,14 @@ proc draw_bias_core {} {
         } else {
             set device $long
         }
-        bias_core_place $device $stack_x $y
+        wiring_device $device $stack_x $y
     }
     bias_core_plate [expr {$stack_x - $stack_half}] [expr {$stack_x + $stack_half}] [lrange $stack_rows 0 2] 42
     bias_core_plate [expr {$stack_x - $stack_half}] [expr {$stack_x + $stack_half}] [lrange $stack_rows 3 end] 42
 
     # Draw the well from the mirror column to the inverter, and the tap along the bottom
     wiring_paint nwell 1100 120 [expr {$stack_x + 1694}] 1960
-    bias_core_tap n [expr {$stack_x - 1658}] 160 [expr {$stack_x + 1658}] 194
+    wiring_tap_strip n [expr {$stack_x - 1658}] 160 [expr {$stack_x + 1658}] 194
 
     # Chain the stacks: left joins s3, s1, p1, p3, p5, p7 and right joins s2, vdd, p2, p4, p6, kill
     set row [lindex $stack_rows 0]
@@ -184,8 +163,8 @@ proc draw_bias_core {} {
     set inverter_x 5000
     set inverter_p_y 420
     set inverter_n_y 640
-    bias_core_place $inverter_p $inverter_x $inverter_p_y
-    bias_core_place $inverter_n $inverter_x $inverter_n_y
+    wiring_device $inverter_p $inverter_x $inverter_p_y
+    wiring_device $inverter_n $inverter_x $inverter_n_y
     wiring_paint nwell [expr {$stack_x + 1600}] 120 5220 524
     wiring_paint metal1 [expr {$inverter_x + 106}] [expr {$inverter_p_y - 42}] \
         [expr {$inverter_x + 152}] [expr {$inverter_n_y + 42}]
@@ -195,15 +174,15 @@ proc draw_bias_core {} {
     set sense_y 890
     set kill_y 1210
     set sense_gate_y [expr {$sense_y + 97}]
-    bias_core_place $sense_diode $sense_x $sense_y
-    bias_core_place $kill_device $sense_x $kill_y
+    wiring_device $sense_diode $sense_x $sense_y
+    wiring_device $kill_device $sense_x $kill_y
     wiring_paint metal1 [expr {$sense_x + 396}] [expr {$sense_y - 42}] \
         [expr {$sense_x + 452}] [expr {$sense_gate_y + 23}]
 
     # Tap the nfets from above and tie their sources to the tap on a strip at the left
     set ground_x {4770 4820}
     set tap_y {1450 1484}
-    bias_core_tap p [expr {$sense_x - 458}] [lindex $tap_y 0] [expr {$sense_x + 458}] [lindex $tap_y 1]
+    wiring_tap_strip p [expr {$sense_x - 458}] [lindex $tap_y 0] [expr {$sense_x + 458}] [lindex $tap_y 1]
     wiring_paint metal1 [lindex $ground_x 0] [expr {[lindex $tap_y 0] - 16}] $right_edge [expr {[lindex $tap_y 1] + 16}]
     set plate_contact [expr {[lindex $stack_rows end] + 106}]
     wiring_paint metal1 [lindex $ground_x 0] [expr {$inverter_n_y - 42}] \

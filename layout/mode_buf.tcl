@@ -2,22 +2,6 @@
 
 source [file join [file dirname [info script]] wiring.tcl]
 
-# Place a device by the centre of its channel
-proc mode_buf_place {device x y} {
-    lassign $device cell shift
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent $x [expr {$y + $shift}]
-}
-
-# Paint a horizontal tap strip up to metal1, its contact 0.15 um short of each end
-proc mode_buf_tap {kind x1 y1 x2 y2} {
-    lassign [dict get {n {nsd nsc} p {psd psc}} $kind] diffusion contact
-    wiring_paint $diffusion $x1 $y1 $x2 $y2
-    wiring_paint locali $x1 $y1 $x2 $y2
-    wiring_paint $contact [expr {$x1 + 30}] $y1 [expr {$x2 - 30}] $y2
-    wiring_contact mcon [expr {$x1 + 30}] $y1 [expr {$x2 - 30}] $y2
-}
-
 # Drop from metal3 to a device pad on metal1
 proc mode_buf_drop {x y} {
     wiring_via via1 $x $y
@@ -60,8 +44,8 @@ proc draw_mode_buf {} {
     # Place the three inverters: cancel_gate, settle_gate and en_n from left to right
     set buffers [dict create cancel 300 settle 700 en 1100]
     dict for {name x} $buffers {
-        mode_buf_place $buffer_p $x $row_p
-        mode_buf_place $buffer_n $x $row_n
+        wiring_device $buffer_p $x $row_p
+        wiring_device $buffer_n $x $row_n
 
         # Carry the gate poly up to the nfet, and widen the contact to the left for the input via
         wiring_paint poly [expr {$x - 50}] [expr {$row_p + 160}] [expr {$x + 50}] [expr {$row_n - 42}]
@@ -86,9 +70,9 @@ proc draw_mode_buf {} {
     set switch_x 1500
     set pull_up_x 1900
     set pull_down_x 2300
-    mode_buf_place $switch_p $switch_x $row_p
-    mode_buf_place $switch_p $pull_up_x $row_p
-    mode_buf_place $switch_n $pull_down_x $row_n
+    wiring_device $switch_p $switch_x $row_p
+    wiring_device $switch_p $pull_up_x $row_p
+    wiring_device $switch_n $pull_down_x $row_n
 
     # Extend each gate contact away from the pads to its via
     foreach x [list $switch_x $pull_up_x] {
@@ -122,7 +106,7 @@ proc draw_mode_buf {} {
 
     # Draw the well over the pfet row with its tap strip along the bottom
     wiring_paint nwell 84 584 2100 990
-    mode_buf_tap n 120 620 2064 654
+    wiring_tap_strip n 120 620 2064 654
     wiring_paint metal2 0 0 $right_edge $vdd_top
     foreach x {480 2030} {
         wiring_via via1 $x 637
@@ -130,7 +114,7 @@ proc draw_mode_buf {} {
     }
 
     # Tap the substrate above the nfet row, under the vss strip
-    mode_buf_tap p 150 1280 2500 1314
+    wiring_tap_strip p 150 1280 2500 1314
     wiring_paint metal2 0 $vss_low $right_edge $vss_high
     foreach x {450 850 1300 1700 2300} {
         wiring_via via1 $x 1297

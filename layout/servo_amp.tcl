@@ -2,22 +2,6 @@
 
 source [file join [file dirname [info script]] wiring.tcl]
 
-# Place a device by the centre of its channel
-proc servo_amp_place {device x y} {
-    lassign $device cell shift
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent $x [expr {$y + $shift}]
-}
-
-# Paint a vertical tap strip up to metal1, its contact 0.15 um short of each end
-proc servo_amp_tap {kind x1 y1 x2 y2} {
-    lassign [dict get {n {nsd nsc} p {psd psc}} $kind] diffusion contact
-    wiring_paint $diffusion $x1 $y1 $x2 $y2
-    wiring_paint locali $x1 $y1 $x2 $y2
-    wiring_paint $contact $x1 [expr {$y1 + 30}] $x2 [expr {$y2 - 30}]
-    wiring_contact mcon $x1 [expr {$y1 + 30}] $x2 [expr {$y2 - 30}]
-}
-
 # Tie a dummy's gate contact to its right pad and to the source strip on its left
 proc servo_amp_dummy {centre half pads contact gate_half y} {
     lassign $pads left right
@@ -62,12 +46,12 @@ proc draw_servo_amp {} {
     set pair_kinds [list $pair_down $pair_down $pair_up $pair_down $pair_up $pair_up]
     set pair_pads [list [expr {$pair_x - 852}] [expr {$pair_x + 852}]]
     foreach y $pair_rows device $pair_kinds {
-        servo_amp_place $device $pair_x $y
+        wiring_device $device $pair_x $y
     }
 
     # Draw the well on bias with its tap under the source strip on the left
     wiring_paint nwell 1954 0 $right_edge 2126
-    servo_amp_tap n 1990 80 2024 2046
+    wiring_tap_strip n 1990 80 2024 2046
     wiring_paint metal1 1970 40 [lindex $pair_pads 0] 2090
 
     # Tie the dummies to bias
@@ -123,14 +107,14 @@ proc draw_servo_amp {} {
     set load_kinds [list $load_down $load_up $load_down $load_up]
     set load_pads [list [expr {$load_x - 852}] [expr {$load_x + 852}]]
     foreach y $load_rows device $load_kinds {
-        servo_amp_place $device $load_x $y
+        wiring_device $device $load_x $y
     }
     set second_x 600
     set second_y 790
-    servo_amp_place $second $second_x $second_y
+    wiring_device $second $second_x $second_y
 
     # Tap the substrate under the vss strip on the left
-    servo_amp_tap p 40 660 74 2060
+    wiring_tap_strip p 40 660 74 2060
     wiring_paint metal1 20 600 [lindex $load_pads 0] 2160
 
     # Tie the dummies to vss

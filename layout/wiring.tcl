@@ -105,3 +105,24 @@ proc wiring_tap {x1 y1 x2 y2} {
     wiring_paint mcon [expr {$x1 + 33}] [expr {$y1 + 33}] [expr {$x2 - 33}] [expr {$y2 - 33}]
     wiring_paint metal1 [expr {$x1 + 15}] [expr {$y1 + 15}] [expr {$x2 - 15}] [expr {$y2 - 15}]
 }
+
+# Place a device cell by the centre of its channel; the shift is its origin's offset
+proc wiring_device {device x y} {
+    lassign $device cell shift
+    box values 0 0 0 0
+    getcell $cell child 0 0 parent $x [expr {$y + $shift}]
+}
+
+# Paint a tap strip up to metal1, its contact 0.15 um short of each end along its length
+proc wiring_tap_strip {kind x1 y1 x2 y2} {
+    lassign [dict get {n {nsd nsc} p {psd psc}} $kind] diffusion contact
+    if {$x2 - $x1 > $y2 - $y1} {
+        set inner [list [expr {$x1 + 30}] $y1 [expr {$x2 - 30}] $y2]
+    } else {
+        set inner [list $x1 [expr {$y1 + 30}] $x2 [expr {$y2 - 30}]]
+    }
+    wiring_paint $diffusion $x1 $y1 $x2 $y2
+    wiring_paint locali $x1 $y1 $x2 $y2
+    wiring_paint $contact {*}$inner
+    wiring_contact mcon {*}$inner
+}
