@@ -400,8 +400,8 @@ Settle loop
 
 With SETTLE high the switches put their on-resistance and the input node's
 14.5 pF inside the op-amp's loop, with a zero about 72 times higher, as R9-3
-found. Three ways were tried, each with the ``settle_loop`` bench
-(``benches/settle_loop.sp``), and none meets 45 deg:
+found. Three ways were tried, each recorded with its run in ``doc/settle_loop/``, and
+none meets 45 deg:
 
 1. One minimum pfet_01v8_lvt switch across each element: 9.1 deg at tt,
    18.6 deg at ss_cold, 10.3 deg at ff_hot. The switches as built (two of

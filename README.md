@@ -46,7 +46,7 @@ Every row below is the worst over the corners tt (27 C, 1.8 V), ss_cold (0 C, 1.
 | Model's trimmed current against the transistors' (project row) | within 1% | +0.113% (ss_cold) | +0.074% (ss_cold) | met |
 | Model's current between its table points (project row) | within 0.5% | 0.053% (ss_cold) | 0.077% (ss_cold) | met |
 | Model's own gain at 100 Hz (project row) | 33 to 35 dB | 33.996 dB (ss_cold) | 33.966 dB (ff_hot) | met |
-| OUT's rest level against VCM at 70 C (project row) | 20 mV or less | 0.087 mV (tt) | EXT_REST | met |
+| OUT's rest level against VCM at 70 C (project row) | 20 mV or less | 0.087 mV (tt) | 0.071 mV (tt) | met |
 | OUT after a 300 mV step and a 1 ms settle pulse, worst of 20 mismatch samples (project row) | 10 mV or less | 4.58 mV (ss_cold) | 5.28 mV (ss_cold) | met |
 | Op-amp loop phase margin with SETTLE high (project row) | 45 deg or more | 9.1 deg (tt) | 9.7 deg (tt) | missed, pending |
 | Supply current with EN low (project row) | 100 nA or less | 0.070 nA (ff_hot) | 0.066 nA (ff_hot) | met |

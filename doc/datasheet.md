@@ -77,7 +77,7 @@ Three runs of 2026-12-25 made the figures:
 | CMRR at 50 Hz, matched electrodes, worst of 20 mismatch samples | 60 dB or more | 76.2 dB (ff_hot) | 74.0 dB (tt) |
 | Gain of a 100 Hz tone in transient | 33 dB to 35 dB | 33.94 dB (ff_hot) | 33.89 dB (ff_hot) |
 | Model gain less transistor gain at 100 Hz | within 0.5 dB | +0.047 dB (ff_hot) | +0.071 dB (ff_hot) |
-| OUT's rest level against VCM at 70 C (project row) | 20 mV or less | 0.087 mV (tt) | EXT_REST |
+| OUT's rest level against VCM at 70 C (project row) | 20 mV or less | 0.087 mV (tt) | 0.071 mV (tt) |
 
 The noise row is an estimate from `.noise` with noiseless electrodes. The pseudo-resistors' own noise, which BSIM4 does not show, is added from their measured conductance, the settle switches included (0.23 uVrms at tt, 2.29 uVrms at ff_hot, extracted blocks). At tt the noise is 4.11 uVrms on the schematic and 4.16 uVrms on the extracted blocks, so the 4 uVrms stretch goal is met only at ss_cold.
 
