@@ -20,8 +20,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from trim import (BenchError, SPICE_INIT, operating_current, package_constant,  # noqa: E402
-                  parse_figures, retarget_header, run_channel, run_deck)
+from trim import (RESOLVE_GMIN_S, BenchError, SPICE_INIT, operating_current,  # noqa: E402
+                  package_constant, parse_figures, retarget_header, run_channel, run_deck)
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL = ROOT / "model"
@@ -259,10 +259,10 @@ def run_currents(directory, header_text, netlist, label, temp_c, supply, codes, 
         # Newton can settle on a false point at the TOhm input nodes. The supply currents
         # do not hang on those nodes' femtoamp paths, so the point is solved again with
         # gmin at 1e-15 S.
-        progress(f"false operating point at {tag}, solved again with gmin 1e-15 S")
+        progress(f"false operating point at {tag}, solved again with gmin {RESOLVE_GMIN_S:g} S")
         log = run_block(directory, f"currents_{tag}_gmin", "model_currents.sp", point_header,
                         netlist, {"model_codes": (code,), "model_supply": supply,
-                                  "model_gmin": 1e-15})
+                                  "model_gmin": RESOLVE_GMIN_S})
         figures.update(current_figures(log, label, (code,)))
         if not sane_point(figures, tag):
             raise BenchError(f"no true operating point at {tag}: OUT rests at "

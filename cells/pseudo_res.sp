@@ -5,11 +5,11 @@ Xelement a b m pseudo_res_element
 * Settle switches, one across each stage and in that stage's own well, so that every
 * junction sits at zero bias at rest and lies across one stage. The middle node is reset
 * too, and each switch's body sits at one of its own ends.
-XS1 a settle_gate m m sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ lvt, 2.3 MOhm at ss and 0 C with VSG = VCM; minimum contacted diffusion on a
+XS1 a settle_gate m m sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ lvt, so it conducts with VSG = VCM; 1 um so that every ss_cold mismatch sample settles within 1 ms; minimum contacted diffusion on a
 XS3 m settle_gate b b sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ same unit, in stage 2's well on b, which takes its release charge
 
 * The release edge lifts the stage 1 well through XS1's gate-to-well capacitance (about
-* 1.2 fF over 1.8 V). A device with every terminal on that well, driven by the opposite
+* 2.8 fF, 2.4 to 2.9 fC in the release_charge bench). A device with every terminal on that well, driven by the opposite
 * edge, takes the same charge back.
 XS2 m cancel_gate m m sky130_fd_pr__pfet_01v8 w=1 l=0.25 ad=0.29 pd=2.58 as=0.29 ps=2.58 $ standard Vt, so it stays out of inversion at VSG = VCM and takes back the well charge alone
 .ends pseudo_res
