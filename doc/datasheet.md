@@ -149,7 +149,7 @@ The output rests at VCM = 0.35 V, so its swing towards ground sets the input ran
 | PSRR of VDDB at 50 Hz, worst of 20 mismatch samples | 113.9 dB | 109.2 dB | 126.3 dB | `psrr` |
 | PSRR of VDDB at 1 kHz, worst of 20 mismatch samples | 108.6 dB | 105.6 dB | 111.7 dB | `psrr` |
 
-PSRR is the differential gain over the gain from the supply to OUT, with the inputs at rest. VDDB reaches OUT through VCM, whose sensitivity to VDDB changes sign between the corners, so the 137.9 dB at ff_hot sits on a null, and mismatch lowers it to 126.3 dB. The worst figure for VDDB with mismatch is 105.6 dB at 1 kHz (ss_cold). These figures come from `make datasheet_benches` (`signoff sim signoff/afe.toml thd psrr trim_settle`, every corner) and from `signoff sim signoff/afe.toml psrr --samples 20` at every corner, both on 2026-12-25 on the extracted blocks, and have no row of the specification.
+PSRR is the differential gain over the gain from the supply to OUT, with the inputs at rest. VDDB reaches OUT through VCM, whose sensitivity to VDDB changes sign between the corners, so the 137.9 dB at ff_hot sits on a null, and mismatch lowers it to 126.3 dB. The worst figure for VDDB with mismatch is 105.6 dB at 1 kHz (ss_cold). These figures come from `make datasheet_benches` (`signoff sim signoff/afe.toml thd psrr trim_settle`, every corner) and from `signoff sim signoff/afe.toml psrr --samples 20` at every corner, both on 2026-12-25 on the extracted blocks before the settle switches and the power-down devices were added, and have no row of the specification. They were not run again since, so the supply rejection of VDDB through the switch gates is not in them.
 
 ## Trim procedure
 
