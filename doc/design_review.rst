@@ -746,3 +746,22 @@ Repairs from the review of the second landing
 The wire estimates of R5-1 were removed with ``cells/wire_loads.py`` and its
 test once the bias blocks were drawn, because every block's wiring is now
 extracted.
+
+Repairs from the review of the modes landing
+--------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 28 28
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21-1
+     - The datasheet gave VDDB rejection of 105.6 dB or more, measured
+       before the settle switches and power-down devices.
+     - false result
+     - Rerun on the extracted blocks: 94.7 dB at worst.
+     - Run: ``psrr`` with 20 samples, every corner, 2026-12-26.

@@ -93,7 +93,7 @@ make test        # gm/ID charts, pytest, the layout, then signoff on every confi
 | VSS | ground | Substrate and ground |
 | VREF | input | 0.5 V reference |
 | IN_P, IN_N | input | Electrode inputs, AC-coupled through 10 pF |
-| OUT | output | VCM + 50 (IN_P - IN_N), for a 2 pF sampling load |
+| OUT | output | VCM + 50 (IN_P - IN_N), into 2 pF held on OUT. The recovery from a switched sampling capacitor is not given (`doc/datasheet.md`, "Operating conditions") |
 | VCM | output | 0.35 V common-mode level, 0.7 x VREF |
 | TRIM0 to TRIM3 | input | Bias trim code, TRIM3 the most significant bit, static CMOS levels from VDDB |
 | SETTLE | input | Asserted high: resets the input nodes through the settle switches. Pulse it for 1 ms after an electrode step, an overload or EN rising. Static CMOS level from VDDB |

@@ -1,6 +1,6 @@
 # Elkwood-AFE datasheet
 
-Elkwood-AFE is one ECG/EEG input channel for a wearable monitoring chip, delivered as a hard macro on SKY130. It amplifies the difference between two electrodes by 50 (34 dB) from below 0.4 Hz to above 11 kHz, with at most 6 uVrms of input noise from 1 Hz to 1 kHz, and draws about 12.4 uA from a 1.62 V to 1.98 V supply over 0 to 70 C. The op-amp's bias current is trimmed in production by a 4-bit code, and this datasheet gives the tester's procedure.
+Elkwood-AFE is one ECG/EEG input channel for a wearable monitoring chip, delivered as a hard macro on SKY130. It amplifies the difference between two electrodes by 50 (34 dB) from below 0.4 Hz to above 11 kHz at the tt, ss_cold and ff_hot corners (above 9.5 kHz with slow transistors at 70 C), with at most 6 uVrms of input noise from 1 Hz to 1 kHz, and draws about 12.4 uA from a 1.62 V to 1.98 V supply over 0 to 70 C. The op-amp's bias current is trimmed in production by a 4-bit code, and this datasheet gives the tester's procedure.
 
 The channel is a capacitive-feedback amplifier. Each electrode drives a 10 pF MIM input capacitor, a 200 fF feedback capacitor sets the gain, and pseudo-resistors of series pfet_01v8 stages close the DC loop. A two-stage Miller op-amp with a pfet_01v8 input pair, sized by the gm/ID method, sits inside. A servo bias generator forces the 0.5 V reference across a res_high_po resistor, and its current reaches the op-amp through the trim DAC. The input and output rest at VCM = 0.7 x VREF = 0.35 V.
 
@@ -33,7 +33,7 @@ The edge and metal of each pin are in "Area and layout" below.
 | VSS | ground | Ground and substrate |
 | VREF | input | 0.5 V reference |
 | IN_P, IN_N | input | Electrode inputs, AC-coupled through 10 pF each |
-| OUT | output | VCM + 50 (IN_P - IN_N), for a 2 pF sampling capacitor |
+| OUT | output | VCM + 50 (IN_P - IN_N), into 2 pF held on OUT (see the operating conditions for a switched sampling capacitor) |
 | VCM | output | 0.35 V, 0.7 x VREF. Leave it unloaded, or load it only with high-impedance inputs |
 | TRIM0 to TRIM3 | input | Bias trim code, TRIM3 the most significant bit, static CMOS levels referred to VDDB |
 | SETTLE | input | Asserted high: resets the input nodes to VCM through the settle switches. Static CMOS level referred to VDDB |
@@ -48,9 +48,11 @@ The edge and metal of each pin are in "Area and layout" below.
 | Ambient temperature | 0 C to 70 C |
 | VREF | 0.5 V, from 1 kOhm or less |
 | Electrode model used for every figure | 100 kOhm parallel 10 nF in series with each input |
-| Load on OUT | 2 pF |
+| Load on OUT | 2 pF, held on OUT |
 | Trim code | set once in production, then held |
 | EN, SETTLE in normal operation | EN high, SETTLE low |
+
+Every figure is for 2 pF that stays connected to OUT. The recovery of OUT after a sampler switches its capacitor onto OUT is not given. The sampler must track for long enough for OUT to settle to the converter's resolution, and you should simulate that with your sampler's switch and capacitor.
 
 ## Electrical characteristics
 
@@ -80,6 +82,8 @@ Three runs of 2026-12-25 made the figures:
 | OUT's rest level against VCM at 70 C (project row) | 20 mV or less | 0.087 mV (tt) | 0.071 mV (tt) |
 
 The noise row is an estimate from `.noise` with noiseless electrodes. The pseudo-resistors' own noise, which BSIM4 does not show, is added from their measured conductance, the settle switches included (0.23 uVrms at tt, 2.29 uVrms at ff_hot, extracted blocks). At tt the noise is 4.11 uVrms on the schematic and 4.16 uVrms on the extracted blocks, so the 4 uVrms stretch goal is met only at ss_cold.
+
+The upper corner falls below the table's figure with slow transistors at 70 C, a point of the operating range that the three corners leave out. It is 9.55 kHz at 1.62 V and 9.63 kHz at 1.98 V there, with the resistors and capacitors at their high corner as in ss_cold (`signoff sim signoff/afe.toml ac --corner ss_cold --samples 0 --at temp=70`, and again with `--at vdd=1.98`, extracted blocks, 2026-12-26).
 
 ## Typical performance curves
 
@@ -141,15 +145,16 @@ The output rests at VCM = 0.35 V, so its swing towards ground sets the input ran
 |---|---|---|---|---|
 | Input for 1% THD at 100 Hz, differential peak | 5.72 mV | 5.58 mV | 5.51 mV | `thd` |
 | THD at 1 mV peak | 0.010% | 0.010% | 0.029% | `thd` |
-| PSRR of VDDA at 50 Hz | 86.9 dB | 84.5 dB | 86.6 dB | `psrr` |
-| PSRR of VDDA at 1 kHz | 86.9 dB | 84.3 dB | 86.6 dB | `psrr` |
-| PSRR of VDDB at 50 Hz | 115.7 dB | 110.8 dB | 137.9 dB | `psrr` |
-| PSRR of VDDB at 1 kHz | 109.2 dB | 106.3 dB | 112.1 dB | `psrr` |
-| PSRR of VDDA at 50 Hz, worst of 20 mismatch samples | 86.4 dB | 83.2 dB | 86.3 dB | `psrr` |
-| PSRR of VDDB at 50 Hz, worst of 20 mismatch samples | 113.9 dB | 109.2 dB | 126.3 dB | `psrr` |
-| PSRR of VDDB at 1 kHz, worst of 20 mismatch samples | 108.6 dB | 105.6 dB | 111.7 dB | `psrr` |
+| PSRR of VDDA at 50 Hz | 86.9 dB | 83.9 dB | 86.5 dB | `psrr` |
+| PSRR of VDDA at 1 kHz | 86.8 dB | 83.7 dB | 86.5 dB | `psrr` |
+| PSRR of VDDB at 50 Hz | 95.4 dB | 95.7 dB | 95.2 dB | `psrr` |
+| PSRR of VDDB at 1 kHz | 95.3 dB | 95.5 dB | 95.2 dB | `psrr` |
+| PSRR of VDDA at 50 Hz, worst of 20 mismatch samples | 86.4 dB | 80.7 dB | 86.3 dB | `psrr` |
+| PSRR of VDDA at 1 kHz, worst of 20 mismatch samples | 86.3 dB | 80.4 dB | 86.3 dB | `psrr` |
+| PSRR of VDDB at 50 Hz, worst of 20 mismatch samples | 95.0 dB | 95.1 dB | 94.7 dB | `psrr` |
+| PSRR of VDDB at 1 kHz, worst of 20 mismatch samples | 94.9 dB | 94.9 dB | 94.7 dB | `psrr` |
 
-PSRR is the differential gain over the gain from the supply to OUT, with the inputs at rest. VDDB reaches OUT through VCM, whose sensitivity to VDDB changes sign between the corners, so the 137.9 dB at ff_hot sits on a null, and mismatch lowers it to 126.3 dB. The worst figure for VDDB with mismatch is 105.6 dB at 1 kHz (ss_cold). These figures come from `make datasheet_benches` (`signoff sim signoff/afe.toml thd psrr trim_settle`, every corner) and from `signoff sim signoff/afe.toml psrr --samples 20` at every corner, both on 2026-12-25 on the extracted blocks before the settle switches and the power-down devices were added, and have no row of the specification. They were not run again since, so the supply rejection of VDDB through the switch gates is not in them.
+PSRR is the differential gain over the gain from the supply to OUT, with the inputs at rest and mid code. The bench holds EN and TRIM3 high through 1 kOhm from VDDB, as a static CMOS driver on VDDB would, so ripple on VDDB reaches the channel through EN's power-down devices and through the settle switches' gate lines, which sit at VDDB while SETTLE is low, as well as through the bias block. The worst figures with mismatch are 80.4 dB for VDDA (ss_cold, 1 kHz) and 94.7 dB for VDDB (ff_hot). The supply-rejection figures come from `signoff sim signoff/afe.toml psrr --samples 0` at every corner, and from `signoff sim signoff/afe.toml psrr --samples 20` at tt and again with `--corner ss_cold,ff_hot`, on 2026-12-26 on the extracted blocks. The THD figures come from `make datasheet_benches` (`signoff sim signoff/afe.toml thd psrr trim_settle`, every corner) on 2026-12-25 on the extracted blocks, before the settle switches and the power-down devices were added, and were not run again. None of these figures has a row of the specification.
 
 ## Trim procedure
 
